@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GMID := $(addprefix build/gmid/,nfet_01v8.csv nfet_01v8_lvt.csv pfet_01v8.csv pfet_01v8_lvt.csv)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps gmid plots signoff blocks test pytest pending clean
+.PHONY: all deps gmid layout layout-png plots signoff blocks test pytest pending clean
 
-all: deps gmid signoff
+all: deps gmid layout signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,12 +16,22 @@ gmid: $(GMID)
 $(GMID) &: python/emevga/gmid.py
 	$(PYTHON) -m emevga.gmid --out build/gmid
 
-# docs/gmid.png is generated and committed
+# core and cmfb, drawn by one script; the GDS is never committed
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(PYTHON) layout/core.py build/layout
+
+# doc/layout.png is generated and committed
+layout-png: build/layout/core.gds
+	klayout -zz -r layout/png.py
+
+# doc/gmid.png is generated and committed
 plots: $(GMID)
-	$(PYTHON) -m emevga.gmid --out build/gmid --plot docs/gmid.png
+	$(PYTHON) -m emevga.gmid --out build/gmid --plot doc/gmid.png
 
 # each configuration's verdict is its last line; only SIGNOFF PASS is signed off
-signoff: gmid
+signoff: gmid layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
@@ -37,7 +47,7 @@ pytest:
 pending:
 	@echo "---- signoff/pending: open items ----"; cat signoff/pending
 
-test: deps gmid pytest
+test: deps gmid layout pytest
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \

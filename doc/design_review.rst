@@ -1,40 +1,126 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan was reviewed before any circuit existed. The first round's findings (R1 to R10) were folded into the
-plan; our review table lists the test or run that covers each one. A second round, also by reading only, raised the
-three cases below. Each was checked against the circuit and procedure as built, with the shortest run that shows it.
+The plan was reviewed before any circuit existed (R1 to R10), a second round read the plan again (S1 to S3), and
+the first landed circuit and its revised steering were reviewed with simulation figures (R11 to R17). Each finding
+was checked against the circuit and procedure as built, with the shortest run that shows it. Figures come from
+``signoff run signoff/emevga.toml`` at the locked corners, with the core and its CMFB extracted from their layout
+and the other blocks simulated from their schematics, unless a block bench or pytest is named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 8 36 28
+   :widths: 30 7 27 18 18
 
-   * - Case
+   * - Finding and failing case
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - S1. The trim solves the slope while the top of the law is saturated. A die with a 39 dB ceiling, +5 dB
-       intercept and 51.5 dB/V reads a short span, raises the slope code to 10, and ends 2.4 dB off although codes
-       7/6 would give 0.2 dB; no code clips, so the tester passes it.
+     - Result now
+   * - R1. No gain above the top of the law: a square-law quad at full steer loses 3 dB, so +35 dB at full steer
+       left a 39.8 dB range and +2.3 dB of law error at 0.9 V.
      - High
-     - Fixed. After setting the intercept code the tester solves both codes again at the new codes, letting the slope
-       code fall as well as rise, until the pair repeats (at most six rounds, best law of the pairs seen), and rejects a
-       die whose trimmed law is over 1 dB (exit 3).
-     - pytest ``test_saturated_top_does_not_mistrim`` (codes 6/7, 0.19 dB) and
-       ``test_table_cli_rejects_a_die_over_the_limit``.
-   * - S2. The steering-floor budget covers the quads only. At -5 dB the two currents into the replicas differ by
-       about 1.3 %, so a 0.2 % mismatch of the half-current sources or the I_e/2 mirrors, and any replica threshold
-       mismatch, add a floor of their own.
+     - Ceiling of 39 dB or more at every corner; +35 dB sits at a split of 0.63 or less.
+     - trim bench (gain_hi_db, gain_over_db); function_tt
+     - untrimmed gain at 1.1 / 1.2 V: 34.6 / 40.0 dB at tt, 35.3 / 40.7 at ss, 33.5 / 38.9 at ff; lin_err
+       0.22 dB at tt (met)
+   * - R2. The cancellation floor at the low end is not trimmable: quad and steering offsets add to the split.
      - High
-     - Still open and listed. The ten mismatch samples of the trim bench confirm it: untrimmed gain at 0.3 V spreads
-       from -17.2 to +11.3 dB and 8 of the 10 samples end over 1 dB. The generator, replicas and quads must be
-       restructured together (composite replicas, larger quads, degenerated common-centroid half-current sources) and
-       proved by a Monte Carlo of expgen with the core before layout.
-     - law_after_trim_mc (10 samples); bench/blocks/expgen_floor.sp.
-   * - S3. The trimmed-law budget understates the slope residue (a span accepted up to one slope step above 40.3 dB
-       leaves up to 0.56 dB at the ends) and holds the floor only to one sigma, so a die inside every block budget can
-       miss 1 dB.
+     - Budget the floor (now R11 and R15); Vc - Vr from one exponential current.
+     - law_after_trim_mc; bench/blocks/expgen_floor.sp
+     - ten dies 0.30 to 0.71 dB (met); floor 4.0 % sigma (30 seeds)
+   * - R3. Nothing holds the output common mode of the outstage.
+     - High
+     - Loads to vref, PMOS sources and NMOS tails from one local reference.
+     - function_corners; offset bench
+     - 0.899 to 0.904 V over the corners (met)
+   * - R4. An open-loop control buffer cannot cover 0.3 to 1.1 V.
+     - High
+     - The control drives a resistor into a node held at a pivot from vref; no Vgs in the control path.
+     - law_over_pvt; bench/blocks/expgen_headroom.sp
+     - 0.45 to 1.33 dB (met, limit 2.5); headroom in the design notes
+   * - R5. The slope trim aimed exactly at the range floor.
      - Medium
-     - Partly fixed. The intercept code now centres the largest and smallest errors over the nine law points, not the
-       two end points. The floor budget at three sigma stays open with S2.
-     - pytest ``test_centring_uses_the_whole_law``; law_after_trim and law_after_trim_mc.
+     - The tester measures again and raises the slope code until the range is 40.3 dB or more.
+     - pytest (slope cases); gain_range
+     - tests pass; 40.36 to 41.37 dB (met). Slope with codes held: -1.0 to +1.7 % of its 27 C value against
+       the 0 to +3 % budget, listed
+   * - R6. The trim-reach window was written mirrored.
+     - Medium
+     - Untrimmed law held within -7 to +7.5 dB and 44.6 to 58.1 dB/V.
+     - trim bench codes; pytest (codes at both clips)
+     - codes 15/9 (ss), 18/7 (tt), 21/6 (ff); ten dies 13 to 19 / 5 to 11; untrimmed slope 49.9 to 53.1 dB/V
+   * - R7. vcmref from a Vgs replica moves against the core stack.
+     - High
+     - vcmref from a res_high_po divider between vdd and vref.
+     - p1db and func at ff_hot; core headroom table
+     - P1dB 1194 mVpp or more (met); headroom in the design notes
+   * - R8. The start-up figure could not see a wrong stable state.
+     - Medium
+     - Settle time judged on the output CM band and the core CM together, to the end of the run.
+     - startup at both control ends
+     - 2.0 to 9.3 us (met, limit 20)
+   * - R9. The CMFB compensation rule named the wrong pole.
+     - Medium
+     - The core CM node is a pole of the loop; UGF at most 0.45 of the other pole.
+     - cmfb_pm; core_cmfb_pm (signoff/core.toml)
+     - 67.8 to 80.4 deg in the macro, 64.4 to 80.5 deg on core and cmfb alone (met)
+   * - R10. Duplicate runs in the law rows, and a swing figure.
+     - Low
+     - Law rows at tt, ss_cold and ff_cold, with the reason written in the lock.
+     - the lock
+     - as locked
+   * - S1. The trim solved the slope while the top was saturated and mis-trimmed a die within reach.
+     - High
+     - The tester solves both codes again at the new codes, the slope code free to fall, and rejects a die over
+       1 dB.
+     - pytest test_saturated_top_does_not_mistrim, test_table_cli_rejects_a_die_over_the_limit
+     - fixed; tests pass
+   * - S2. The floor budget left out the generator's mirrors and replicas, which alone could exceed it.
+     - High
+     - The generator no longer has replicas or nearly equal currents: Vc - Vr is one exponential current through
+       one resistor, so its errors are ratios.
+     - bench/blocks/expgen_floor.sp (30 seeds); law_after_trim_mc
+     - generator's additive term 1.8 % sigma, quads 3.8 %; ten dies met
+   * - S3. The trimmed-law budget understated the slope residue and held the floor at one sigma only.
+     - Medium
+     - The intercept code centres the largest and smallest errors of the whole law; only pairs of 40.3 dB or
+       more are kept (R16). The floor at three sigma (19 %) does not fit beside a 0.56 dB slope residue.
+     - pytest test_centring_uses_the_whole_law; law_after_trim_mc
+     - ten dies met (0.71 dB worst); the three-sigma budget is open and listed
+   * - R11. Replica steering could not hold the per-die law: 8 of 10 dies over 1 dB, up to 15.5 dB.
+     - High
+     - Quads in saturation (W 24.5 L 20, 8 fingers a device, 48 uA a device); Vc - Vr as I_e through one
+       resistor, the midpoint held by one buffer; I_0 from a saturated quad-finger replica.
+     - law_after_trim_mc; expgen_floor; law_over_pvt; function_tt
+     - met: 0.30 to 0.71 dB over ten dies
+   * - R12. The untrimmed slope scaled with absolute resistance: 46 to 62.6 dB/V.
+     - High
+     - The gain cell's tail, the DAC units and the counter come from a UT/R line (two Widlar stages in the bias
+       block); every slope term is a resistor or current ratio.
+     - trim bench untrimmed slope at every corner and die; expgen_law at the crossings
+     - 49.9 to 53.1 dB/V at the corners, 48.2 to 53.8 dB/V over the ten dies; crossings in the design notes
+   * - R13. The generator's loops had no stability figure; the control step settled in 13 and 59 us.
+     - High
+     - Each loop of expgen has a pin pair so that a bench can open it; settling from a smaller gain-cell node.
+     - buffer bench (buffer_pm); func bench settle_up_us and settle_down_us
+     - 55.5 to 89.8 deg (met, limit 45); 4.7 / 4.8 us at tt, 3.8 to 5.8 us over the corners
+   * - R14. vc runs into vdd at 85 C and 1.7 V.
+     - High
+     - The midpoint is held at vref + 4/9 (vdd - vref), 1.26 V at 1.7 V, and Vov0 about 0.19 V.
+     - gain_range and law_over_pvt at ss_hot; expgen headroom
+     - vdd - vc 0.34 V at 1.1 V at ss_hot 1.7 V (0.29 V at 1.2 V); rows met
+   * - R15. The floor was budgeted at the lowest corner's ceiling; it belongs at the tt ceiling's x.
+     - High
+     - Budget 6 % at x = 0.0047; quad current doubled (48 uA a device) at L 20, the longest binned length.
+     - expgen_floor (30 seeds); law_after_trim_mc
+     - 4.0 % sigma against 6 % (6.2 % on the same seeds with the earlier netlist order); ten dies met
+   * - R16. The tester could keep a pair under its own range floor (40.27 dB at codes 15/8).
+     - Medium
+     - Only pairs whose measured range is 40.3 dB or more are kept.
+     - pytest FloorDie (+10 % floor, 51.5 dB/V)
+     - fixed: codes 15/9, 41.06 dB, 0.71 dB
+   * - R17. The top compression drifts with temperature; a corner trimmed to 40.30 dB read 39.97 dB at ff_hot.
+     - High
+     - n-diffusion units in the scaling chain lift the slope when hot.
+     - gain_range at ss_hot and ff_hot; law_over_pvt
+     - slope at 85 C: +1.1 % (tt), +1.7 % (ss), -0.3 % (ff), short of +1 % at ff, listed; gain_range met

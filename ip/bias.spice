@@ -8,17 +8,15 @@ xmaster3 iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=
 xmaster4 iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UNIT SINKS
-* one master finger each, 2.5 uA; each drains a PMOS diode of the same size, so all three
+* one master finger each, 2.5 uA; each drains a PMOS diode of the same size, so both
 * share one drain voltage and their error against the master is common to every line.
 * No cascode: at ss_cold only 0.45 V lies below the PMOS diodes, two devices need 0.48 V.
 xsink_ref pref iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_pbout pb_out iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_pbexp pb_exp iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS DIODES
 * 2.5 uA in W 4 at 0.625 uA/um: gm/ID 10, L 2: build/gmid/pfet_01v8.csv
 xdiode_pbout pb_out pb_out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_pbexp pb_exp pb_exp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_ref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NB LINE SOURCES
@@ -30,7 +28,7 @@ xpout nb_out pb_out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xpcore nb_core pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcmfb nb_cmfb pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpexp nb_exp pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdac nb_dac pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdac nb_dac pb_exp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ from the UT/R line below
 
 * NB LINE DIODES
 * 2.5 uA in W 1: gm/ID 10, L 2: build/gmid/nfet_01v8.csv
@@ -39,6 +37,47 @@ xdiode_cmfb nb_cmfb nb_cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0
 xdiode_out nb_out nb_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode_exp nb_exp nb_exp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode_dac nb_dac nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* UT/R LINE
+* two source-degenerated Widlar stages in cascade: each stage's resistor carries UT ln(8 I_in / I_out), and
+* the second stage takes the first one's R-dependence down by its own log, so pb_exp and nb_dac hold no
+* absolute resistance. No loop, no start-up.
+xwid1_source wid1_in pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwid1_a wid1_in wid1_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.25 uA, weak inversion; eight fingers on its gate
+xwid1_b1 wid1_casc wid1_in wid1_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid1_b2 wid1_casc wid1_in wid1_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid1_b3 wid1_casc wid1_in wid1_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid1_b4 wid1_casc wid1_in wid1_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid1_b5 wid1_casc wid1_in wid1_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid1_b6 wid1_casc wid1_in wid1_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid1_b7 wid1_casc wid1_in wid1_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid1_b8 wid1_casc wid1_in wid1_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid1_r wid1_s vss vss sky130_fd_pr__res_high_po w=1 l=165 $ 54 kOhm
+xwid1_cascode wid1_out vref wid1_casc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate at vref: without it DIBL moved the line 1 % between 1.7 and 1.9 V
+xwid1_diode wid1_out wid1_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwid2_source1 wid2_in wid1_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwid2_source2 wid2_in wid1_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwid2_a1 wid2_in wid2_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_a2 wid2_in wid2_in vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b1 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b2 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b3 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b4 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b5 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b6 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b7 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b8 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b9 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b10 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b11 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b12 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b13 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b14 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b15 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_b16 wid2_casc wid2_in wid2_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwid2_r wid2_s vss vss sky130_fd_pr__res_high_po w=1 l=83 $ 27 kOhm: 2.5 uA at tt
+xwid2_cascode pb_exp vref wid2_casc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode_pbexp pb_exp pb_exp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCMREF DIVIDER
 * nine equal units of about 56 kOhm, k = 2/9; 1.8 uA into vref at tt

@@ -78,13 +78,4 @@ xgain8 vcmfb compare vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 xnull compare zero vss sky130_fd_pr__res_high_po w=0.69 l=25
 xmiller zero vcmfb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* WIRING
-cwsum sum vss 5f $ wire-load estimate
-cwref ref vss 5f $ wire-load estimate
-cwcompare compare vss 5f $ wire-load estimate
-cwturn turn vss 3f $ wire-load estimate
-cwtaila taila vss 3f $ wire-load estimate
-cwtailb tailb vss 3f $ wire-load estimate
-cwpgate pgate vss 5f $ wire-load estimate
-
 .ends cmfb

@@ -1,10 +1,14 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from emevga import measure
+from emevga import bench, measure
 from emevga.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 def sine(amplitude, phase=0.0, offset=0.0, frequency=100e3, stop=40e-6, points=4001):
@@ -152,3 +156,182 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(path, ["v(a)"])
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "absent.dat", ["time"])
+
+
+def stepped_gain(tau_up, tau_down, low=-5.0, high=35.0, frequency=1e6):
+    """A 1 mVpp tone through a gain (dB) that steps up at 20 us and down at
+    40 us, settling exponentially in dB; 5 ns grid to 60 us."""
+    time = np.arange(12001) * 5e-9
+    gain = np.full_like(time, low)
+    up = (time >= 20e-6) & (time < 40e-6)
+    gain[up] = high + (low - high) * np.exp(-(time[up] - 20e-6) / tau_up)
+    down = time >= 40e-6
+    gain[down] = low + (gain[up][-1] - low) * np.exp(-(time[down] - 40e-6) / tau_down)
+    vin = 0.5e-3 * np.sin(2 * math.pi * frequency * time)
+    return time, vin, vin * 10 ** (gain / 20)
+
+
+def within_half_db(tau, swing_db=40.0):
+    return tau * math.log(swing_db / 0.5)
+
+
+def test_tone_track_follows_an_amplitude_step():
+    time, value = sine(0.1, frequency=1e6, stop=10e-6, points=2001)
+    value[time >= 5e-6] *= 3
+    centres, amplitude = measure.tone_track(time, value, 1e6, 1e-6, 9e-6)
+    assert amplitude[centres <= 4.5e-6] == pytest.approx(0.1, rel=1e-6)
+    assert amplitude[centres >= 5.5e-6] == pytest.approx(0.3, rel=1e-6)
+    assert amplitude[np.argmin(np.abs(centres - 5e-6))] == pytest.approx(0.2, rel=0.02)
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(1.5e-6, 0.8e-6), (0.8e-6, 1.5e-6)])
+def test_gain_settle_both_directions(tau_up, tau_down):
+    time, vin, vout = stepped_gain(tau_up, tau_down)
+    up, high = measure.gain_settle(time, vin, vout, 1e6, 20e-6, 40e-6)
+    down, low = measure.gain_settle(time, vin, vout, 1e6, 40e-6, 60e-6)
+    assert up == pytest.approx(within_half_db(tau_up), rel=0.05)
+    assert down == pytest.approx(within_half_db(tau_down), rel=0.05)
+    assert high == pytest.approx(35.0, abs=0.01)
+    assert low == pytest.approx(-5.0, abs=0.01)
+
+
+def test_gain_settle_counts_a_late_excursion():
+    time, vin, vout = stepped_gain(0.5e-6, 0.5e-6)
+    vout[(time >= 30e-6) & (time < 31e-6)] *= 10 ** (-1 / 20)
+    up, _ = measure.gain_settle(time, vin, vout, 1e6, 20e-6, 40e-6)
+    # a dip of 1 dB from 30 to 31 us, after the gain had settled at 22.2 us
+    assert up == pytest.approx(11e-6, abs=0.2e-6)
+
+
+def test_gain_settle_rejects_bad_records():
+    time, vin, vout = stepped_gain(1e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.gain_settle(time[:8000], vin[:8000], vout[:8000], 1e6, 20e-6, 60e-6)
+    with pytest.raises(MeasureError):
+        measure.gain_settle(time, vin, vout[:-1], 1e6, 20e-6, 40e-6)
+    with pytest.raises(MeasureError):
+        measure.gain_settle([], [], [], 1e6, 20e-6, 40e-6)
+    broken = vout.copy()
+    broken[5000] = np.inf
+    with pytest.raises(MeasureError):
+        measure.gain_settle(time, vin, broken, 1e6, 20e-6, 40e-6)
+    coarse = slice(None, None, 100)
+    with pytest.raises(MeasureError):
+        measure.gain_settle(time[coarse], vin[coarse], vout[coarse], 1e6, 20e-6, 40e-6)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_settle_bench_reads_both_steps(tmp_path, capsys):
+    time, vin, vout = stepped_gain(1.5e-6, 0.8e-6)
+    write_wrdata(tmp_path / "settle.dat", {"time": time, "v(inp)": 0.9 + vin / 2, "v(inn)": 0.9 - vin / 2,
+                                           "v(outp)": 0.9 + vout / 2, "v(outn)": 0.9 - vout / 2})
+    assert bench.main(["settle", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["settle_up_us"] == pytest.approx(within_half_db(1.5), rel=0.05)
+    assert result["settle_down_us"] == pytest.approx(within_half_db(0.8), rel=0.05)
+    assert result["gain_high_db"] == pytest.approx(35.0, abs=0.01)
+    assert result["gain_low_db"] == pytest.approx(-5.0, abs=0.01)
+
+
+def test_settle_bench_fails_on_a_missing_or_garbled_record(tmp_path, capsys):
+    assert bench.main(["settle", str(tmp_path)]) == 1
+    shutil.copy(CASES / "settle_garbled.dat", tmp_path / "settle.dat")
+    assert bench.main(["settle", str(tmp_path)]) == 1
+    assert figures(capsys) == {}
+
+
+def two_pole_loop(frequency, load_cap):
+    """single_loop's driver into load_cap: a0 = 1000, poles at 10 kHz and
+    1/(2 pi 50k load_cap). Returns the probe readings and the exact margin."""
+    v_return, v_forward, i_return, _ = single_loop(1000, 10e3, 50e3, load_cap, frequency)
+    second = 1 / (2 * math.pi * 50e3 * load_cap)
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        gain = 1000 / abs((1 + 1j * middle / 10e3) * (1 + 1j * middle / second))
+        low, high = (middle, high) if gain > 1 else (low, middle)
+    margin = 180 - math.degrees(math.atan(low / 10e3) + math.atan(low / second))
+    return v_return, v_forward, i_return, low, margin
+
+
+def write_probe(folder, name, frequency, v_return, v_forward, i_return):
+    write_wrdata(folder / f"{name}_voltage.dat", {
+        "frequency": frequency, "drive_re": v_return.real, "drive_im": v_return.imag,
+        "load_re": v_forward.real, "load_im": v_forward.imag})
+    probe = -i_return
+    write_wrdata(folder / f"{name}_current.dat", {"frequency": frequency, "probe_re": probe.real,
+                                                  "probe_im": probe.imag})
+
+
+LOOPS = ["amp_in", "amp_sum", "reference", "level"]
+
+
+def write_buffer(folder, caps):
+    frequency = np.geomspace(100, 1e9, 281)
+    expected = {}
+    for loop, cap in zip(LOOPS, caps):
+        v_return, v_forward, i_return, ugf, margin = two_pole_loop(frequency, cap)
+        write_probe(folder, f"buffer_{loop}", frequency, v_return, v_forward, i_return)
+        expected[loop] = (ugf, margin)
+    return expected
+
+
+@pytest.mark.parametrize("caps", [[1e-13, 3e-13, 1e-12, 3e-12], [3e-12, 1e-12, 3e-13, 1e-13]])
+def test_buffer_bench_margins_and_the_least(tmp_path, capsys, caps):
+    expected = write_buffer(tmp_path, caps)
+    assert bench.main(["buffer", str(tmp_path)]) == 0
+    result = figures(capsys)
+    margins = [margin for _, margin in expected.values()]
+    assert len(set(round(m) for m in margins)) == 4
+    for loop, (ugf, margin) in expected.items():
+        assert result[f"pm_{loop}_deg"] == pytest.approx(margin, abs=0.5)
+        assert result[f"ugf_{loop}_mhz"] == pytest.approx(ugf / 1e6, rel=0.02)
+    assert result["pm_deg"] == pytest.approx(min(margins), abs=0.5)
+    least = min(expected, key=lambda loop: expected[loop][1])
+    assert least == (LOOPS[-1] if caps[-1] == max(caps) else LOOPS[0])
+    assert result["pm_deg"] == result[f"pm_{least}_deg"]
+
+
+def test_buffer_bench_fails_on_a_missing_garbled_or_unmeasurable_loop(tmp_path, capsys):
+    caps = [1e-13, 3e-13, 1e-12, 3e-12]
+    write_buffer(tmp_path, caps)
+    (tmp_path / "buffer_reference_current.dat").unlink()
+    assert bench.main(["buffer", str(tmp_path)]) == 1
+    assert "pm_deg" not in figures(capsys)
+
+    write_buffer(tmp_path, caps)
+    shutil.copy(CASES / "buffer_garbled_current.dat", tmp_path / "buffer_amp_in_current.dat")
+    assert bench.main(["buffer", str(tmp_path)]) == 1
+    result = figures(capsys)
+    assert "pm_deg" not in result and "pm_amp_in_deg" not in result and "pm_level_deg" in result
+
+    write_buffer(tmp_path, caps)
+    frequency = np.geomspace(100, 1e9, 281)
+    v_return, v_forward, i_return, _ = single_loop(-1000, 10e3, 50e3, 1e-12, frequency)
+    write_probe(tmp_path, "buffer_level", frequency, v_return, v_forward, i_return)
+    assert bench.main(["buffer", str(tmp_path)]) == 1
+    assert "pm_deg" not in figures(capsys)
+
+
+def test_cmfb_bench_reads_one_loop(tmp_path, capsys):
+    frequency = np.geomspace(100, 1e9, 281)
+    v_return, v_forward, i_return, ugf, margin = two_pole_loop(frequency, 1e-12)
+    write_probe(tmp_path, "cmfb", frequency, v_return, v_forward, i_return)
+    assert bench.main(["cmfb", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert result["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.02)
+    assert result["loop_dc_db"] == pytest.approx(60.0, abs=0.01)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from emevga import trim
-from emevga.trim import LAW_POINTS, TableDie, TrimError, lin_range, target
+from emevga.trim import LAW_POINTS, RANGE_FLOOR_DB, TableDie, TrimError, lin_range, target
 
 CASES = Path(__file__).parent / "cases"
 
@@ -33,6 +33,23 @@ class LawDie:
     def gains(self, ci, cs, points):
         self.calls += 1
         return [self.gain(ci, cs, point) for point in points]
+
+
+class FloorDie(LawDie):
+    """A LawDie whose steering leaves a floor under the gain: the linear gain
+    is the law's plus a fraction of the nominal law's at 0.3 V. The trim codes
+    do not move the floor, so a lower intercept code narrows the range."""
+
+    def __init__(self, floor=0.10, **law):
+        super().__init__(**law)
+        self.floor = floor * 10 ** (target(0.3) / 20)
+
+    def gain(self, ci, cs, vctrl):
+        return 20 * math.log10(10 ** (super().gain(ci, cs, vctrl) / 20) + self.floor)
+
+
+def span(die, ci, cs):
+    return die.gain(ci, cs, 1.1) - die.gain(ci, cs, 0.3)
 
 
 def trimmed(die):
@@ -120,6 +137,30 @@ def test_saturated_top_does_not_mistrim():
     ci, cs, worst, _ = trimmed(LawDie(intercept_error=5.0, slope=51.5, ceiling=39.0))
     assert worst <= 1.0
     assert (ci, cs) in {(6, 7), (6, 8), (7, 7)}
+
+
+def test_kept_pair_reaches_the_range():
+    # the first round ends at 15/8 with the best law, but there the floor stands 0.5 dB
+    # higher against the law and leaves 40.27 dB of range; the second round ends at 15/9
+    die = FloorDie(floor=0.10, slope=51.5)
+    assert span(die, 16, 8) >= RANGE_FLOOR_DB
+    assert span(die, 15, 8) == pytest.approx(40.27, abs=0.01)
+    ci, cs, worst, law = trimmed(die)
+    assert (ci, cs) == (15, 9)
+    assert law[-1][1] - law[0][1] >= RANGE_FLOOR_DB
+    assert worst <= 1.0
+
+
+def test_no_pair_reaching_the_range_falls_back():
+    # 44 dB/V less the floor's 0.83 dB stays under 40.3 dB at slope code 15
+    die = FloorDie(floor=0.10, slope=44.0)
+    with pytest.raises(TrimError):
+        trimmed(die)
+    lines = []
+    ci, cs = trim.Tester(die, log=lines.append, clip=True).run()
+    assert cs == 15
+    assert span(die, ci, cs) < RANGE_FLOOR_DB
+    assert any(line.startswith("out of reach") and "no pair" in line for line in lines)
 
 
 def test_centring_uses_the_whole_law():

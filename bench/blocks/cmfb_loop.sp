@@ -20,7 +20,7 @@ Iprobe 0 vcmfb_load dc 0 ac 0
 
 .control
 set num_threads=1
-* control voltages 0.3 to 1.1 V as stand-in splits 0.0063 * 10^(2.5 (vctrl - 0.3))
+* control voltages 0.3 to 1.1 V as vc - vr = 2 mV * 10^(2.5 (vctrl - 0.3)), 2 mV to 0.2 V
 let vctrl = vector(5)
 compose vctrl values 0.3 0.5 0.7 0.9 1.1
 let pm_min = 1000
@@ -28,8 +28,8 @@ let ugf_max = 0
 let ratio_max = 0
 let k = 0
 while k < 5
-  let s = 0.0063*10^(2.5*(vctrl[k] - 0.3))
-  alterparam split = $&s
+  let s = 0.002*10^(2.5*(vctrl[k] - 0.3))
+  alterparam vsplit = $&s
   reset
   alter @Vprobe[acmag] = 1
   alter @Iprobe[acmag] = 0

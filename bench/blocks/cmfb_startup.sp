@@ -16,13 +16,14 @@ xcmfb coutp coutn vcmref vcmfb nb_cmfb vddcmfb 0 cmfb
 .control
 set num_threads=1
 * settled: core output common mode within 10 mV of vcmref from then to the end of the run
-foreach s 0.0063 0.63
-  if $s = 0.0063
+* vc - vr of 2 mV and 0.2 V: the foot and the top of the law
+foreach s 0.002 0.2
+  if $s = 0.002
     set tag = "_lo"
   else
     set tag = "_hi"
   end
-  alterparam split = $s
+  alterparam vsplit = $s
   reset
   tran 10n 30u
   let err = abs((v(coutp) + v(coutn))/2 - v(vcmref))

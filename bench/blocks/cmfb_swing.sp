@@ -16,17 +16,17 @@ xcmfb coutp coutn vcmref vcmfb nb_cmfb vddcmfb 0 cmfb
 
 .control
 set num_threads=1
-* full steer and the top of the law; the input is swept until the core output passes
+* full steer (vc - vr 0.5 V) and the top of the law (0.2 V); the input is swept until the core output passes
 * +-60 mV a side (+-120 mV differential)
-foreach s 1 0.63
-  if $s = 1
+foreach s 0.5 0.2
+  if $s = 0.5
     set tag = ""
   else
     set tag = "_top"
   end
-  alterparam split = $s
+  alterparam vsplit = $s
   reset
-  dc Vsigp 0.86 0.94 0.0002
+  dc Vsigp 0.88 0.92 0.001
   let vod = v(coutp) - v(coutn)
   let vcm = (v(coutp) + v(coutn))/2 - v(vcmref)
 * a swing that is never reached reads as a 1000 mV shift

@@ -1,4 +1,4 @@
-core differential gain and bandwidth with its cmfb, loaded by the outstage, over the steering states
+core differential gain and bandwidth with its cmfb, loaded by the outstage, over vc - vr
 
 .include bench/blocks/core_drive.inc
 
@@ -15,16 +15,17 @@ xcmfb coutp coutn vcmref vcmfb nb_cmfb vddcmfb 0 cmfb
 
 .control
 set num_threads=1
-* gain at 10 kHz and -3 dB bandwidth of the core output for each split of the replica currents
+* gain at 10 kHz and -3 dB bandwidth of the core output at each vc - vr; 0.5 V steers all of each side's current
+* into one quad device (the ceiling), 0.2 V is near the top of the law and 2 mV near its foot
 let splits = vector(6)
-compose splits values 1 0.9 0.63 0.2 0.02 0.0063
+compose splits values 0.5 0.3 0.2 0.063 0.02 0.002
 let gains = vector(6)
 let bws = vector(6)
 let drain = vector(2)
 let k = 0
 while k < 6
   let s = splits[k]
-  alterparam split = $&s
+  alterparam vsplit = $&s
   reset
   ac dec 20 1k 1g
   let g = db(v(coutp) - v(coutn))
@@ -53,20 +54,22 @@ let drain_pole_mhz = drain[0]
 echo "ceiling_db = $&ceiling_db"
 echo "bw_mhz = $&bw_mhz"
 echo "drain_pole_mhz = $&drain_pole_mhz"
-* law_db: gain against the ceiling times the split; constant where the gain follows (2 alpha - 1)
+* signal split x = gain against the ceiling, and x per volt of vc - vr: constant where the quads split linearly
 let k = 1
 while k < 6
   let gain_db = gains[k]
   let bwk = bws[k]
-  let law_db = gains[k] - gains[0] - db(splits[k])
+  let x = 10^((gains[k] - gains[0])/20)
+  let x_per_v = x/splits[k]
   echo "gain_db_$&k = $&gain_db"
   echo "bw_mhz_$&k = $&bwk"
-  echo "law_db_$&k = $&law_db"
+  echo "x_$&k = $&x"
+  echo "x_per_v_$&k = $&x_per_v"
   let k = k + 1
 end
-* input-referred noise at full steer, source resistors included (Vsigp carries the whole
+* input-referred noise at the ceiling, source resistors included (Vsigp carries the whole
 * differential input, since Vsign has no part in the transfer that .noise refers to)
-alterparam split = 1
+alterparam vsplit = 0.5
 reset
 save all
 op

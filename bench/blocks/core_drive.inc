@@ -1,5 +1,5 @@
 * Drive and load of core and cmfb in their block benches. The deck supplies "Vdd vdd 0 ...", the input sources on
-* sigp and sign, and the core (supply vddcore) and cmfb (supply vddcmfb) instances; parameter split.
+* sigp and sign, and the core (supply vddcore) and cmfb (supply vddcmfb) instances; parameter vsplit.
 
 * SUPPLY SENSES AND BIAS
 Vddcore vdd vddcore 0
@@ -11,14 +11,13 @@ Rref vref0 vref 100
 xbias iptat vref nb_core nb_cmfb nb_out pb_out nb_exp pb_exp nb_dac vcmref vdd 0 bias
 
 * STEERING STAND-IN
-* sets the steering state directly, in place of expgen: one diode-connected replica of each quad finger on a common
-* nfet diode to vss as in expgen, fed by I_a + I_b = 6 uA PTAT; split = (I_a - I_b)/(I_a + I_b)
-.param split=1
-Bsteera vdd vc I = 3u*(1+split)*(temper+273.15)/300.15
-Bsteerb vdd vr I = 3u*(1-split)*(temper+273.15)/300.15
-xreplicac vc vc replica 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xreplicar vr vr replica 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xreplicadiode replica replica 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bench sources in place of expgen: vc and vr about the level vref + 4/9 (vdd - vref), where expgen's buffer holds
+* their midpoint, each through 10 kOhm (a half of the steering resistor); parameter vsplit = vc - vr in V
+.param vsplit=0
+Bvc vc0 0 V = v(vref) + 4/9*(v(vdd) - v(vref)) + vsplit/2
+Bvr vr0 0 V = v(vref) + 4/9*(v(vdd) - v(vref)) - vsplit/2
+Rvc vc0 vc 10k
+Rvr vr0 vr 10k
 
 * SOURCE IMPEDANCE
 Rsigp sigp inp 1k

@@ -71,12 +71,17 @@ echo "vsd_source_v = $&vsd_source_v"
 destroy all
 * 54 mV differential input peak: 600 mVpp differential output; 250 mV: near the block's own P1dB
 foreach a 0.054 0.25
+  if $a = 0.054
+    set tag = "_54mv"
+  else
+    set tag = "_250mv"
+  end
   alterparam amp = $a
   reset
   tran 10n 30u 20u
   let vd = v(outp) - v(outn)
   let outpp = 1000*(vecmax(vd) - vecmin(vd))
-  echo "amp $a: out_mvpp = $&outpp"
+  echo "out_mvpp{$tag} = $&outpp"
   let m_pairp = vecmin(@m.xdut.xinp1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xinp1.msky130_fd_pr__nfet_01v8[vdsat])
   let m_pairn = vecmin(@m.xdut.xinn1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xinn1.msky130_fd_pr__nfet_01v8[vdsat])
   let m_tailp = vecmin(@m.xdut.xtailp1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtailp1.msky130_fd_pr__nfet_01v8[vdsat])
@@ -90,13 +95,13 @@ foreach a 0.054 0.25
   let m_pair = (m_pairp + m_pairn - abs(m_pairp - m_pairn))/2
   let m_tail = (m_tailp + m_tailn - abs(m_tailp - m_tailn))/2
   let m_src = (m_srcp + m_srcn - abs(m_srcp - m_srcn))/2
-  echo "amp $a: hm_pair_v = $&m_pair"
-  echo "amp $a: hm_tail_v = $&m_tail"
-  echo "amp $a: hm_source_v = $&m_src"
-  echo "amp $a: hm_pmirror_v = $&m_pmir"
-  echo "amp $a: hm_nref_v = $&m_nref"
-  echo "amp $a: hm_nbunit_v = $&m_nbu"
-  echo "amp $a: hm_pdiode_v = $&m_pdi"
+  echo "hm_pair_v{$tag} = $&m_pair"
+  echo "hm_tail_v{$tag} = $&m_tail"
+  echo "hm_source_v{$tag} = $&m_src"
+  echo "hm_pmirror_v{$tag} = $&m_pmir"
+  echo "hm_nref_v{$tag} = $&m_nref"
+  echo "hm_nbunit_v{$tag} = $&m_nbu"
+  echo "hm_pdiode_v{$tag} = $&m_pdi"
   destroy all
 end
 .endc

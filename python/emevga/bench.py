@@ -17,11 +17,20 @@ TONE_HZ = 100e3
 
 # func.sp: vctrl levels, step length and measuring window inside each step (s)
 FUNC_LEVELS = [0.3, 0.5, 0.7, 0.9, 1.1]
-FUNC_STEP = 50e-6
-FUNC_WINDOW = (30e-6, 50e-6)
+FUNC_STEP = 25e-6
+FUNC_WINDOW = (15e-6, 25e-6)
 
 # p1db.sp: window of each amplitude's run
 P1DB_WINDOW = (20e-6, 40e-6)
+
+# settle.sp: tone, vctrl steps up and down, end of the record (s)
+SETTLE_TONE_HZ = 1e6
+SETTLE_UP = 20e-6
+SETTLE_DOWN = 40e-6
+SETTLE_END = 60e-6
+
+# buffer.sp: the control generator's loops, each broken once
+BUFFER_LOOPS = ["amp_in", "amp_sum", "reference", "level"]
 
 # startup.sp: end of the supply ramp; output CM band and core CM tolerance
 RAMP_END = 5e-6
@@ -90,26 +99,67 @@ def startup(directory):
     print(f"vocm_end_v = {fmt(vocm[-1])}")
 
 
-def cmfb(directory):
+def tian(directory, name):
+    """Loop gain from NAME_voltage.dat and NAME_current.dat, the two runs of a
+    Tian probe."""
     voltage = measure.read_wrdata(
-        directory / "cmfb_voltage.dat",
+        directory / f"{name}_voltage.dat",
         ["frequency", "drive_re", "drive_im", "load_re", "load_im"],
     )
-    current = measure.read_wrdata(directory / "cmfb_current.dat", ["frequency", "probe_re", "probe_im"])
-    if not np.allclose(voltage["frequency"], current["frequency"]):
-        raise MeasureError("the two probe runs have different frequency axes")
+    current = measure.read_wrdata(directory / f"{name}_current.dat", ["frequency", "probe_re", "probe_im"])
+    if voltage["frequency"].shape != current["frequency"].shape or not np.allclose(voltage["frequency"],
+                                                                                   current["frequency"]):
+        raise MeasureError(f"{name}: the two probe runs have different frequency axes")
     v_return = voltage["drive_re"] + 1j * voltage["drive_im"]
     v_forward = voltage["load_re"] + 1j * voltage["load_im"]
     # vprobe's current flows from the load side to the driver side
     i_return = -(current["probe_re"] + 1j * current["probe_im"])
-    gain = measure.loop_gain(v_return, v_forward, i_return)
-    ugf, margin = measure.phase_margin(voltage["frequency"], gain)
+    return voltage["frequency"], measure.loop_gain(v_return, v_forward, i_return)
+
+
+def cmfb(directory):
+    frequency, gain = tian(directory, "cmfb")
+    ugf, margin = measure.phase_margin(frequency, gain)
     print(f"loop_dc_db = {fmt(20 * math.log10(abs(gain[0])))}")
     print(f"ugf_mhz = {fmt(ugf / 1e6)}")
     print(f"pm_deg = {fmt(margin)}")
 
 
-BENCHES = {"func": func, "p1db": p1db, "startup": startup, "cmfb": cmfb}
+def buffer(directory):
+    margins, failures = [], []
+    for loop in BUFFER_LOOPS:
+        try:
+            ugf, margin = measure.phase_margin(*tian(directory, f"buffer_{loop}"))
+        except MeasureError as error:
+            failures.append(f"{loop}: {error}")
+            continue
+        margins.append(margin)
+        print(f"pm_{loop}_deg = {fmt(margin)}")
+        print(f"ugf_{loop}_mhz = {fmt(ugf / 1e6)}")
+    if failures:
+        raise MeasureError("; ".join(failures))
+    print(f"pm_deg = {fmt(min(margins))}")
+
+
+def settle(directory):
+    data = measure.read_wrdata(directory / "settle.dat", ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+    vin = data["v(inp)"] - data["v(inn)"]
+    vout = data["v(outp)"] - data["v(outn)"]
+    up, high = measure.gain_settle(data["time"], vin, vout, SETTLE_TONE_HZ, SETTLE_UP, SETTLE_DOWN)
+    down, low = measure.gain_settle(data["time"], vin, vout, SETTLE_TONE_HZ, SETTLE_DOWN, SETTLE_END)
+    print(f"settle_up_us = {fmt(up * 1e6)}")
+    print(f"settle_down_us = {fmt(down * 1e6)}")
+    print(f"gain_high_db = {fmt(high)}")
+    print(f"gain_low_db = {fmt(low)}")
+
+
+def function(directory):
+    """The func deck runs both records: the law at five points, then the settling after a control step."""
+    func(directory)
+    settle(directory)
+
+
+BENCHES = {"function": function, "func": func, "p1db": p1db, "startup": startup, "cmfb": cmfb, "buffer": buffer, "settle": settle}
 
 
 def main(argv=None):

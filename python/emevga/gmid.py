@@ -2,7 +2,7 @@
 
 `python3 -m emevga.gmid` runs one ngspice DC sweep a device type at tt and
 27 C (Vds at mid-rail, source and bulk at the rail) and writes
-build/gmid/DEVICE.csv. `--plot FILE` also draws the curves; docs/gmid.png is
+build/gmid/DEVICE.csv. `--plot FILE` also draws the curves; doc/gmid.png is
 made that way and is a generated file.
 """
 

@@ -126,6 +126,70 @@ def settle_time(time, good, start):
     return float(time[last + 1] - start)
 
 
+def tone_track(time, value, frequency, start, stop):
+    """Amplitude of the tone at `frequency` in value(time), by least squares
+    as in tone(), over one-period windows centred on each sample from start to
+    stop. Returns the centres and the amplitudes; each window lies in the
+    record and holds 16 samples or more."""
+    time = finite(time, "time")
+    value = finite(value, "signal")
+    if time.size != value.size:
+        raise MeasureError("time and signal differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    half = 0.5 / frequency
+    slack = 1e-9 * half
+    if stop < start or start - half < time[0] - slack or stop + half > time[-1] + slack:
+        raise MeasureError(f"record {time[0]:g}..{time[-1]:g} s does not hold the windows over {start:g}..{stop:g} s")
+    centres = time[(time >= start) & (time <= stop)]
+    first = np.searchsorted(time, centres - half, side="left")
+    last = np.searchsorted(time, centres + half + slack, side="right")
+    if centres.size == 0 or np.min(last - first) < 16:
+        raise MeasureError(f"too few samples a period in {start:g}..{stop:g} s")
+    # running sums of the normal equations of the fit a sin + b cos + c
+    phase = 2 * math.pi * frequency * (time - time[0])
+    sine, cosine = np.sin(phase), np.cos(phase)
+    terms = [sine * sine, sine * cosine, sine, cosine * cosine, cosine, np.ones_like(time),
+             value * sine, value * cosine, value]
+    sums = np.vstack([np.concatenate([[0.0], np.cumsum(term)]) for term in terms])
+    window = sums[:, last] - sums[:, first]
+    ss, sc, s1, cc, c1, n, ys, yc, y1 = window
+    matrix = np.stack([np.stack([ss, sc, s1], -1), np.stack([sc, cc, c1], -1), np.stack([s1, c1, n], -1)], -2)
+    solution = np.linalg.solve(matrix, np.stack([ys, yc, y1], -1)[..., None])[..., 0]
+    return centres, np.hypot(solution[:, 0], solution[:, 1])
+
+
+def gain_settle(time, vin, vout, frequency, step, end, tolerance_db=0.5, final=2e-6):
+    """Time from `step` until the gain vout/vin at the tone, measured over
+    sliding one-period windows, enters and stays within tolerance_db of its
+    final value (the gain over the last `final` seconds before `end`). Each
+    window's gain counts at its centre. Returns the time and the final gain
+    (dB)."""
+    time = finite(time, "time")
+    vin = finite(vin, "input")
+    vout = finite(vout, "output")
+    if not time.size == vin.size == vout.size:
+        raise MeasureError("time, input and output differ in length")
+    if time[-1] < end - 1e-9:
+        raise MeasureError(f"record ends at {time[-1]:g} s, before {end:g} s")
+    if end - final <= step:
+        raise MeasureError("the final window starts before the step")
+    amp_in, _, _ = tone(time, vin, frequency, end - final, end)
+    amp_out, _, _ = tone(time, vout, frequency, end - final, end)
+    if amp_in <= 0 or amp_out <= 0:
+        raise MeasureError(f"no tone in {end - final:g}..{end:g} s")
+    final_db = 20 * math.log10(amp_out / amp_in)
+    stop = min(end, time[-1]) - 0.5 / frequency
+    centres, track_in = tone_track(time, vin, frequency, step, stop)
+    _, track_out = tone_track(time, vout, frequency, step, stop)
+    if np.any(track_in <= 0):
+        raise MeasureError(f"no input tone after {step:g} s")
+    with np.errstate(divide="ignore"):
+        gain_db = 20 * np.log10(track_out / track_in)
+    good = np.abs(gain_db - final_db) <= tolerance_db
+    return settle_time(centres, good, step), final_db
+
+
 def bandwidth(frequency, magnitude, drop_db=3.0):
     """Frequency where |H| has fallen by drop_db below its value at the lowest
     frequency, interpolated in log frequency."""

@@ -1,7 +1,16 @@
 """The trim bench: one die of the macro in one ngspice session, trimmed at
 27 C and 1.8 V, then measured with its codes held at the run's temperature and
-supply (alterparam and reset keep the die's mismatch)."""
+supply (alterparam and reset keep the die's mismatch).
 
+    python3 -m emevga.spicedie [--report] [--limit DB]
+
+It runs under the sign-off ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR,
+$SIGNOFF_TEMP, $SIGNOFF_VDD) from the repository's root, and exits as
+`python3 -m emevga.trim` does: 0 with the figures printed, 1 on a failed
+simulation or measurement or (without --report) codes out of reach, 3 when
+the trimmed law misses the limit (without --report)."""
+
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -11,8 +20,8 @@ import numpy as np
 from . import measure
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
-from .trim import (LAW_POINTS, TRIM_TEMP, TRIM_VDD, VCTRL_HIGH, VCTRL_LOW, VCTRL_OVER, CI_MID, CS_MID, Tester,
-                   TrimError, lin_range, report)
+from .trim import (LAW_LIMIT_DB, LAW_POINTS, TRIM_TEMP, TRIM_VDD, VCTRL_HIGH, VCTRL_LOW, VCTRL_OVER, CI_MID, CS_MID,
+                   Tester, TrimError, lin_range, report, verdict)
 
 GAIN_HZ = 10e3
 LIN_POINTS = [round(0.05 + 0.025 * k, 3) for k in range(53)]
@@ -65,6 +74,7 @@ class SpiceDie:
         self.session.analysis("op")
         diode = self.session.scalar("v(iptat)")
         supply = self.session.scalar("i(vsense)")
+        self.session.command("destroy all")
         log(f"at {self.temp} C, {self.vdd} V: iptat diode {diode:.4f} V, supply current {supply * 1e6:.2f} uA")
 
     def response(self, vctrl, sweep):
@@ -73,6 +83,8 @@ class SpiceDie:
         out = self.session.vector("v(outp)") - self.session.vector("v(outn)")
         inp = self.session.vector("v(inp)") - self.session.vector("v(inn)")
         frequency = np.real(self.session.vector("frequency"))
+        # each sweep's vectors are copied out, then freed: a die makes hundreds of them
+        self.session.command("destroy all")
         return frequency, np.abs(out / inp)
 
     def gain_db(self, vctrl):
@@ -131,3 +143,21 @@ def run_spice(limit, clip=False):
             return report(tester, ci, cs, extra, limit, log)
         except (SpiceError, MeasureError) as error:
             raise TrimError(str(error)) from error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="emevga trim bench: one die of the macro in ngspice")
+    parser.add_argument("--report", action="store_true",
+                        help="clip codes that are out of reach, print the figures and leave the limits to the sign-off")
+    parser.add_argument("--limit", type=float, default=LAW_LIMIT_DB, help="largest law error of a good die (dB)")
+    args = parser.parse_args(argv)
+    try:
+        passed = run_spice(args.limit, clip=args.report)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return verdict(passed, args.limit, args.report)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

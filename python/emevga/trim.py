@@ -4,24 +4,25 @@ At 27 C and 1.8 V it measures the gain at the control end points, sets the
 slope code, measures again (raising the slope code while the range is under
 40.3 dB), sets the intercept code so that the largest and smallest errors of
 the law over 0.3..1.1 V are centred, and repeats both solutions at the new
-codes until they hold. It then prints the codes and the residual law.
+codes until they hold. Of the pairs of codes it ends a round on, it keeps the
+one of least law error among those whose range reaches 40.3 dB. It then
+prints the codes and the residual law.
 
     python3 -m emevga.trim --table FILE      gains from a table (ci, cs, vctrl, gain_db)
-    python3 -m emevga.trim --spice           the macro in ngspice, under the sign-off's
-                                             $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+
+The macro in ngspice is trimmed by the same procedure through
+`python3 -m emevga.spicedie`.
 
 Exit status: 0 with the figures printed; 1 when a measurement is missing or
-not finite, or (without --report) when a target is out of the codes' reach;
-3 when the trimmed law misses the limit (without --report). With --report,
-as the sign-off bench runs it, codes out of reach are clipped and logged and
-the rows judge the figures."""
+not finite, or (without --report) when a target is out of the codes' reach or
+no pair reaches the range; 3 when the trimmed law misses the limit (without
+--report). With --report, as the sign-off bench runs it, codes out of reach
+are clipped and logged and the rows judge the figures."""
 
 import argparse
 import csv
 import math
-import os
 import sys
-from pathlib import Path
 
 VCTRL_LOW = 0.3
 VCTRL_HIGH = 1.1
@@ -126,16 +127,27 @@ class Tester:
         for round_ in range(MAX_ROUNDS):
             cs = self.slope_code(ci, cs)
             ci = self.intercept_code(ci, cs)
-            worst = max(abs(error) for _, _, error in self.law(ci, cs))
-            self.log(f"round {round_ + 1}: codes {ci}/{cs}, law error {worst:.3f} dB")
+            law = self.law(ci, cs)
+            worst = max(abs(error) for _, _, error in law)
+            span = law[-1][1] - law[0][1]
+            self.log(f"round {round_ + 1}: codes {ci}/{cs}, law error {worst:.3f} dB, range {span:.3f} dB")
             if (ci, cs) in visited:
                 break
-            visited[(ci, cs)] = worst
+            visited[(ci, cs)] = (worst, span)
         else:
             self.log(f"codes still moving after {MAX_ROUNDS} rounds")
-        # a repeated pair ends the search; of the pairs seen, the best law wins
-        best = min(visited.items(), key=lambda item: (item[1], item[0]))
-        return best[0]
+        # a repeated pair ends the search; of the pairs seen that reach the range, the best law wins.
+        # The range is read at each pair: a floor of the steering that does not follow the codes makes
+        # the range move with the intercept code.
+        ranked = sorted(visited.items(), key=lambda item: (item[1][0], item[0]))
+        wide = [pair for pair, (_, span) in ranked if span >= RANGE_FLOOR_DB]
+        if wide:
+            return wide[0]
+        pair, (worst, _) = ranked[0]
+        widest = max(span for _, span in visited.values())
+        return self.out_of_reach(f"no pair of codes seen reaches a range of {RANGE_FLOOR_DB} dB "
+                                 f"(widest {widest:.2f} dB); keeping {pair[0]}/{pair[1]}, law error {worst:.3f} dB",
+                                 pair)
 
 
 def lin_range(points, gains, tolerance=1.0):
@@ -201,34 +213,28 @@ def report(tester, ci, cs, extra, limit, log=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="emevga production trim")
-    source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--table", help="CSV of ci, cs, vctrl, gain_db")
-    source.add_argument("--spice", action="store_true", help="simulate the macro under the sign-off's header")
+    parser = argparse.ArgumentParser(description="emevga production trim of a die from a table of gains")
+    parser.add_argument("--table", required=True, help="CSV of ci, cs, vctrl, gain_db")
     parser.add_argument("--report", action="store_true",
                         help="clip codes that are out of reach, print the figures and leave the limits to the sign-off")
     parser.add_argument("--limit", type=float, default=LAW_LIMIT_DB, help="largest law error of a good die (dB)")
     args = parser.parse_args(argv)
     try:
-        if args.table:
-            tester = Tester(TableDie(args.table), clip=args.report)
-            ci, cs = tester.run()
-            passed = report(tester, ci, cs, {}, args.limit)
-        else:
-            from .spicedie import run_spice
-
-            passed = run_spice(args.limit, clip=args.report)
+        tester = Tester(TableDie(args.table), clip=args.report)
+        ci, cs = tester.run()
+        passed = report(tester, ci, cs, {}, args.limit)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    if not passed and not args.report:
-        print(f"trim: law error over {args.limit} dB; die rejected", file=sys.stderr)
+    return verdict(passed, args.limit, args.report)
+
+
+def verdict(passed, limit, report_mode):
+    if not passed and not report_mode:
+        print(f"trim: law error over {limit} dB; die rejected", file=sys.stderr)
         return 3
     return 0
 
 
 if __name__ == "__main__":
-    # run the package's copy, so that its exceptions are the ones the other modules raise
-    from emevga.trim import main as package_main
-
-    sys.exit(package_main())
+    sys.exit(main())
