@@ -8,7 +8,7 @@ vinp inp_src 0 0.9
 vinn inn_src 0 0.9
 
 xdut inp inn outp outn vctrl iptat vref d_int4 d_int3 d_int2 d_int1 d_int0 d_slp3 d_slp2 d_slp1 d_slp0
-+ in_drive in_load sum_drive sum_load ref_drive ref_load level_drive level_load vdd_dut 0 emevga_loops
++ vcmfb vcmfb in_drive in_load sum_drive sum_load ref_drive ref_load level_drive level_load vdd_dut 0 emevga_open
 
 * PROBES, one series source and one shunt source a loop
 vp_in in_load in_drive dc 0 ac 0

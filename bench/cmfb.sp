@@ -4,7 +4,7 @@
 
 vdd vdd 0 {vdd}
 xdut inp inn outp outn vctrl iptat vref d_int4 d_int3 d_int2 d_int1 d_int0 d_slp3 d_slp2 d_slp1 d_slp0
-+ vcmfb_drive vcmfb_load vdd_dut 0 emevga_open
++ vcmfb_drive vcmfb_load amp_in amp_in amp_sum amp_sum ref ref level level vdd_dut 0 emevga_open
 vctl vctrl_src 0 {vctrl}
 vinp inp_src 0 0.9
 vinn inn_src 0 0.9

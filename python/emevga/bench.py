@@ -23,7 +23,7 @@ FUNC_WINDOW = (15e-6, 25e-6)
 # p1db.sp: window of each amplitude's run
 P1DB_WINDOW = (20e-6, 40e-6)
 
-# settle.sp: tone, vctrl steps up and down, end of the record (s)
+# func.sp, its second record: tone, vctrl steps up and down, end of the record (s)
 SETTLE_TONE_HZ = 1e6
 SETTLE_UP = 20e-6
 SETTLE_DOWN = 40e-6
