@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GMID := $(addprefix build/gmid/,nfet_01v8.csv nfet_01v8_lvt.csv pfet_01v8.csv pfet_01v8_lvt.csv)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps gmid layout layout-png plots signoff blocks test pytest pending clean
+.PHONY: all deps gmid layout layout-png model records datasheet plots signoff blocks test pytest pending clean
 
-all: deps gmid layout signoff
+all: deps gmid layout model signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,6 +22,22 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py
 	$(PYTHON) layout/core.py build/layout
 
+# the Verilog-A model, compiled for ngspice (loaded through signoff/emevga.toml's [spice] osdi)
+model: build/model/emevga.osdi
+
+build/model/emevga.osdi: model/emevga.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# records too long for the sign-off, on the model with the last sign-off run's parameters;
+# doc/records.md is generated and committed, failures included
+records: build/model/emevga.osdi
+	$(PYTHON) -m emevga.records --run build/signoff/emevga --out doc/records.md
+
+# the datasheet's plots and tables from the last sign-off run and the records (generated, committed)
+datasheet: records
+	$(PYTHON) -m emevga.datasheet --run build/signoff/emevga --records build/records --doc doc
+
 # doc/layout.png is generated and committed
 layout-png: build/layout/core.gds
 	klayout -zz -r layout/png.py
@@ -31,7 +47,7 @@ plots: $(GMID)
 	$(PYTHON) -m emevga.gmid --out build/gmid --plot doc/gmid.png
 
 # each configuration's verdict is its last line; only SIGNOFF PASS is signed off
-signoff: gmid layout
+signoff: gmid layout model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
@@ -47,7 +63,7 @@ pytest:
 pending:
 	@echo "---- signoff/pending: open items ----"; cat signoff/pending
 
-test: deps gmid layout pytest
+test: deps gmid layout model pytest
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \

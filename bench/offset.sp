@@ -23,8 +23,10 @@ meas tran cm0 avg vcm from=15u to=20u
 let gain = (out1 - out0) / (in1 - in0)
 if abs(gain) > 1
   let vos = 1e3 * (out0 / gain - in0)
+  let vos_out = 1e3 * out0
   let gain_db = 20 * log10(abs(gain))
   echo "vos_in_mv = $&vos"
+  echo "vos_out_mv = $&vos_out"
   echo "gain_dc_db = $&gain_db"
   echo "vocm_v = $&cm0"
 end

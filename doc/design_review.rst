@@ -27,7 +27,7 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - High
      - Budget the floor (now R11 and R15); Vc - Vr from one exponential current.
      - law_after_trim_mc; bench/blocks/expgen_floor.sp
-     - ten dies 0.30 to 0.71 dB (met); floor 4.0 % sigma (30 seeds)
+     - ten dies 0.39 to 0.76 dB (met); floor 4.0 % sigma (30 seeds)
    * - R3. Nothing holds the output common mode of the outstage.
      - High
      - Loads to vref, PMOS sources and NMOS tails from one local reference.
@@ -37,12 +37,12 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - High
      - The control drives a resistor into a node held at a pivot from vref; no Vgs in the control path.
      - law_over_pvt; bench/blocks/expgen_headroom.sp
-     - 0.45 to 1.33 dB (met, limit 2.5); headroom in the design notes
+     - 0.34 to 1.50 dB (met, limit 2.5); headroom in the design notes
    * - R5. The slope trim aimed exactly at the range floor.
      - Medium
      - The tester measures again and raises the slope code until the range is 40.3 dB or more.
      - pytest (slope cases); gain_range
-     - tests pass; 40.36 to 41.37 dB (met). Slope with codes held: -1.0 to +1.7 % of its 27 C value against
+     - tests pass; 40.13 to 41.73 dB (met). Slope with codes held: -1.0 to +1.7 % of its 27 C value against
        the 0 to +3 % budget, listed
    * - R6. The trim-reach window was written mirrored.
      - Medium
@@ -53,7 +53,7 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - High
      - vcmref from a res_high_po divider between vdd and vref.
      - p1db and func at ff_hot; core headroom table
-     - P1dB 1194 mVpp or more (met); headroom in the design notes
+     - P1dB 1191 mVpp or more (met); headroom in the design notes
    * - R8. The start-up figure could not see a wrong stable state.
      - Medium
      - Settle time judged on the output CM band and the core CM together, to the end of the run.
@@ -63,7 +63,7 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - Medium
      - The core CM node is a pole of the loop; UGF at most 0.45 of the other pole.
      - cmfb_pm; core_cmfb_pm (signoff/core.toml)
-     - 67.8 to 80.4 deg in the macro, 64.4 to 80.5 deg on core and cmfb alone (met)
+     - 67.7 to 80.4 deg in the macro, 64.4 to 80.5 deg on core and cmfb alone (met)
    * - R10. Duplicate runs in the law rows, and a swing figure.
      - Low
      - Law rows at tt, ss_cold and ff_cold, with the reason written in the lock.
@@ -86,24 +86,26 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - The intercept code centres the largest and smallest errors of the whole law; only pairs of 40.3 dB or
        more are kept (R16). The floor at three sigma (19 %) does not fit beside a 0.56 dB slope residue.
      - pytest test_centring_uses_the_whole_law; law_after_trim_mc
-     - ten dies met (0.71 dB worst); the three-sigma budget is open and listed
+     - ten dies met (0.76 dB worst); the three-sigma budget is open and listed
    * - R11. Replica steering could not hold the per-die law: 8 of 10 dies over 1 dB, up to 15.5 dB.
      - High
      - Quads in saturation (W 24.5 L 20, 8 fingers a device, 48 uA a device); Vc - Vr as I_e through one
        resistor, the midpoint held by one buffer; I_0 from a saturated quad-finger replica.
      - law_after_trim_mc; expgen_floor; law_over_pvt; function_tt
-     - met: 0.30 to 0.71 dB over ten dies
+     - met: 0.39 to 0.76 dB over ten dies
    * - R12. The untrimmed slope scaled with absolute resistance: 46 to 62.6 dB/V.
      - High
      - The gain cell's tail, the DAC units and the counter come from a UT/R line (two Widlar stages in the bias
        block); every slope term is a resistor or current ratio.
-     - trim bench untrimmed slope at every corner and die; expgen_law at the crossings
-     - 49.9 to 53.1 dB/V at the corners, 48.2 to 53.8 dB/V over the ten dies; crossings in the design notes
+     - trim bench untrimmed slope at every corner and die; expgen_law at the crossings; row trim_reach_slope
+       (model bench, every corner) and its planted fault slope_msb_on_intercept
+     - 49.9 to 53.1 dB/V at the corners, 48.2 to 53.8 dB/V over the ten dies; crossings in the design notes;
+       trim_reach_slope 49.8 to 53.4 dB/V (met, 44.6 to 58.1), 43.4 dB/V at tt under the fault (caught)
    * - R13. The generator's loops had no stability figure; the control step settled in 13 and 59 us.
      - High
      - Each loop of expgen has a pin pair so that a bench can open it; settling from a smaller gain-cell node.
      - buffer bench (buffer_pm); func bench settle_up_us and settle_down_us
-     - 55.5 to 89.8 deg (met, limit 45); 4.7 / 4.8 us at tt, 3.8 to 5.8 us over the corners
+     - 55.5 to 89.8 deg (met, limit 45); 4.67 / 4.84 us at tt, 3.76 to 5.78 us over the corners; the datasheet's table of other figures
    * - R14. vc runs into vdd at 85 C and 1.7 V.
      - High
      - The midpoint is held at vref + 4/9 (vdd - vref), 1.26 V at 1.7 V, and Vov0 about 0.19 V.

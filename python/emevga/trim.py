@@ -205,6 +205,8 @@ def report(tester, ci, cs, extra, limit, log=print):
     gains = dict((point, gain) for point, gain, _ in law)
     print(f"code_int = {ci}")
     print(f"code_slope = {cs}")
+    # test time: the distinct gains the tester measured at the trim's conditions
+    print(f"gains_measured = {len(tester.measured)}")
     print(f"law_err_db = {worst:.4f}")
     print(f"range_db = {gains[VCTRL_HIGH] - gains[VCTRL_LOW]:.4f}")
     for name, value in extra.items():

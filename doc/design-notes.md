@@ -133,7 +133,7 @@ Loop figures (bench/blocks/cmfb_loop.sp, schematic, Tian probe at vcmfb over fiv
 | core CM pole (MHz) | 10.6 | 12.5 | 8.53 | 13.5 | 7.51 | 10.5 | 10.4 | 18.6 | 5.23 |
 | UGF over the CM pole | 0.23 | 0.18 | 0.31 | 0.14 | 0.33 | 0.20 | 0.25 | 0.09 | 0.60 |
 
-In the macro (cmfb bench, extracted core and cmfb) the margin is 67.8 to 80.4 deg, and on core and cmfb alone
+In the macro (cmfb bench, extracted core and cmfb) the margin is 67.7 to 80.4 deg, and on core and cmfb alone
 (coreloop bench, signoff/core.toml) 64.4 to 80.5 deg. At the ff_highrc crossing the unity-gain frequency is 0.60 of
 the CM pole, over the 0.45 rule, with 81.7 deg of margin: listed. The output CM error with +-60 mV a side is under
 0.6 mV (cmfb_swing) and the loop settles 5.7 to 6.8 us after a supply ramp (cmfb_startup).
@@ -257,7 +257,8 @@ Design failures:
   n-diffusion units in the scaling chains (a larger TC lifts the hot end), and the exponential pair's current level.
   With codes held the slope ends at -0.4 / +1.1 % of its 27 C value at -20 / 85 C at tt, -1.0 / +1.7 % at ss and
   +0.1 / -0.3 % at ff: the cold end and ff's hot end stay outside the 0 to +3 % budget, listed. gain_range holds
-  (40.36 dB worst, ss_cold).
+  (40.13 dB worst, ff_cold, signoff run); with the codes held the ff process reads 40.00 dB at -20 C and
+  1.7 V, a law_over_pvt grid point of the trim bench (listed under slope_drift).
 - The gain settled 6.5 us after a control step with a gain cell of W 40 L 8 (21 gates on its input nodes); W 30 L 6
   settles in 4.7 / 4.8 us at tt (func bench, extracted core and cmfb) and 3.8 to 5.8 us over the corners; L 4 settled
   faster but cost 2 % of slope at ff_hot.
@@ -288,14 +289,14 @@ of Vc - Vr = A exp(k vctrl) + b through 0.3, 0.5 and 0.7 V. Over 30 seeds at tt,
 ceiling (0.0047): quads 3.8 % sigma (71 uV), generator 1.8 % sigma about a systematic -10 % (the law's bow, which
 the trim centres), together 4.0 % sigma, against the 6 % budget. The same seeds gave 6.2 % with the netlist's earlier
 device order (mismatch draws follow the netlist order); a run of one quad half at the quads' bias gives 0.12 mV sigma
-(30 seeds), 4.4 % for two quads averaged. The ten-die row is met at 0.30 to 0.71 dB. At three sigma the floor
+(30 seeds), 4.4 % for two quads averaged. The ten-die row is met at 0.39 to 0.76 dB (signoff run). At three sigma the floor
 (12 to 19 %) does not fit beside the slope residue in the 1 dB budget: listed.
 
 ## The law over temperature and supply
 
 With codes held (law sweeps of the macro at mid codes, schematic): the gain at 0.7 V moves -0.2 / -0.2 dB at -20 / 85 C
 at tt, -0.45 / -0.60 dB at ss and +0.03 / +0.08 dB at ff; the slope as above; the supply moves the slope -0.23 / +0.19 %
-at 1.7 / 1.9 V. In the sign-off run the law error with codes held is 0.45 to 1.33 dB (law_over_pvt, extracted core
+at 1.7 / 1.9 V. In the sign-off run the law error with codes held is 0.34 to 1.50 dB (law_over_pvt, extracted core
 and cmfb), worst at 85 C and 1.7 V on the ss process.
 
 ## Layout of the core and its CMFB
