@@ -71,7 +71,8 @@ def func(directory):
     print(f"vocm_v = {fmt(cm_high)}")
 
 
-def p1db(directory):
+def p1db_points(directory):
+    """(input, output) differential amplitudes, peak, of each amplitude run of p1db.sp, by rising input."""
     files = list(directory.glob("p1db_*"))
     if len(files) < 2:
         raise MeasureError(f"found {len(files)} amplitude runs in {directory}")
@@ -81,7 +82,11 @@ def p1db(directory):
         amp_in, _, _ = measure.tone(data["time"], data["v(inp)"] - data["v(inn)"], TONE_HZ, *P1DB_WINDOW)
         amp_out, _, _ = measure.tone(data["time"], data["v(outp)"] - data["v(outn)"], TONE_HZ, *P1DB_WINDOW)
         points.append((amp_in, amp_out))
-    points.sort()
+    return sorted(points)
+
+
+def p1db(directory):
+    points = p1db_points(directory)
     out_1db, gain_ss = measure.compression_point([p[0] for p in points], [p[1] for p in points])
     print(f"gain_ss_db = {fmt(gain_ss)}")
     print(f"op1db_mvpp = {fmt(2 * out_1db * 1e3)}")

@@ -26,8 +26,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import measure, modelfit  # noqa: E402
-from .bench import P1DB_WINDOW, TONE_HZ  # noqa: E402
+from . import modelfit  # noqa: E402
+from .bench import p1db_points  # noqa: E402
 from .measure import MeasureError  # noqa: E402
 from .model import centred  # noqa: E402
 from .records import RecordError, figure  # noqa: E402
@@ -181,17 +181,7 @@ def plot_response(run, doc, corner="tt"):
 
 def plot_compression(run, doc, corner="tt"):
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    runs = sorted((run / "spec/p1db" / corner).glob("p1db_*"))
-    if len(runs) < 2:
-        raise DatasheetError(f"{run / 'spec/p1db' / corner}: {len(runs)} amplitude runs")
-    points = []
-    for path in runs:
-        data = measure.read_wrdata(path, ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-        amp_in, _, _ = measure.tone(data["time"], data["v(inp)"] - data["v(inn)"], TONE_HZ, *P1DB_WINDOW)
-        amp_out, _, _ = measure.tone(data["time"], data["v(outp)"] - data["v(outn)"], TONE_HZ, *P1DB_WINDOW)
-        points.append((amp_in, amp_out))
-    points.sort()
-    points = np.array(points)
+    points = np.array(p1db_points(run / "spec/p1db" / corner))
     axis.loglog(2e3 * points[:, 0], 2e3 * points[:, 1], "o", ms=4, color="k", label="p1db bench, 100 kHz (transistors)")
     for name, style, label in (("macro", "-", "static transfer (transistors)"), ("model", "--", "model (tanh)")):
         rows = read_csv(run / "spec/model" / corner / f"{name}_transfer.csv")
