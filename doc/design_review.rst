@@ -21,49 +21,54 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - High
      - Ceiling of 39 dB or more at every corner; +35 dB sits at a split of 0.63 or less.
      - trim bench (gain_hi_db, gain_over_db); function_tt
-     - untrimmed gain at 1.1 / 1.2 V: 34.6 / 40.0 dB at tt, 35.3 / 40.7 at ss, 33.5 / 38.9 at ff; lin_err
-       0.22 dB at tt (met)
+     - untrimmed gain at 1.1 / 1.2 V: 35.0 / 40.4 dB at tt, 35.1 / 40.5 at ss, 34.4 / 39.7 at ff; lin_err
+       0.21 dB at tt (met)
    * - R2. The cancellation floor at the low end is not trimmable: quad and steering offsets add to the split.
      - High
      - Budget the floor (now R11 and R15); Vc - Vr from one exponential current.
      - law_after_trim_mc; bench/blocks/expgen_floor.sp
-     - ten dies 0.39 to 0.76 dB (met); floor 4.0 % sigma (30 seeds)
+     - ten dies 0.46 to 0.87 dB (met); floor 5.04 % sigma (100 samples, tt)
    * - R3. Nothing holds the output common mode of the outstage.
      - High
-     - Loads to vref, PMOS sources and NMOS tails from one local reference.
-     - function_corners; offset bench
-     - 0.899 to 0.904 V over the corners (met)
+     - Loads to vref, PMOS sources and NMOS tails from one local reference; no ratio between two bias lines.
+     - function_corners; offset bench; outstage_ac over 30 samples
+     - 0.898 to 0.905 V over the corners (met); output CM 3.57 mV sigma (0.56 % of I R_L, against the 1 % sigma
+       budgeted for a mirror); I R_L 0.64 V at tt, over the 0.6 V the budget assumed, with the CM error it bounds
+       inside +-25 mV at three sigma
    * - R4. An open-loop control buffer cannot cover 0.3 to 1.1 V.
      - High
      - The control drives a resistor into a node held at a pivot from vref; no Vgs in the control path.
      - law_over_pvt; bench/blocks/expgen_headroom.sp
-     - 0.34 to 1.50 dB (met, limit 2.5); headroom in the design notes
+     - 0.46 to 1.56 dB (met, limit 2.5); headroom in the design notes
    * - R5. The slope trim aimed exactly at the range floor.
      - Medium
-     - The tester measures again and raises the slope code until the range is 40.3 dB or more.
+     - The tester measures again and raises the slope code until the range is 40.45 dB or more (40.3 dB until the
+       held-code slope at -20 C and 1.7 V was seen to fall 0.95 %: gain_range read 39.95 dB at ss_cold).
      - pytest (slope cases); gain_range
-     - tests pass; 40.13 to 41.73 dB (met). Slope with codes held: -1.0 to +1.7 % of its 27 C value against
-       the 0 to +3 % budget, listed
+     - tests pass; 40.69 to 41.88 dB (met). Slope with codes held: -0.94 to +2.14 % of its 27 C value against
+       the 0 to +3 % budget, listed (slope_drift)
    * - R6. The trim-reach window was written mirrored.
      - Medium
      - Untrimmed law held within -7 to +7.5 dB and 44.6 to 58.1 dB/V.
      - trim bench codes; pytest (codes at both clips)
-     - codes 15/9 (ss), 18/7 (tt), 21/6 (ff); ten dies 13 to 19 / 5 to 11; untrimmed slope 49.9 to 53.1 dB/V
+     - codes 16/9 (ss), 17/7 (tt), 20/6 (ff); ten dies 13 to 19 / 5 to 10; untrimmed slope 50.4 to 53.6 dB/V
    * - R7. vcmref from a Vgs replica moves against the core stack.
      - High
      - vcmref from a res_high_po divider between vdd and vref.
      - p1db and func at ff_hot; core headroom table
-     - P1dB 1191 mVpp or more (met); headroom in the design notes
+     - P1dB 1708 mVpp or more (met); headroom in the design notes
    * - R8. The start-up figure could not see a wrong stable state.
      - Medium
      - Settle time judged on the output CM band and the core CM together, to the end of the run.
      - startup at both control ends
-     - 2.0 to 9.3 us (met, limit 20)
+     - 1.2 to 12.6 us (met, limit 20)
    * - R9. The CMFB compensation rule named the wrong pole.
      - Medium
-     - The core CM node is a pole of the loop; UGF at most 0.45 of the other pole.
-     - cmfb_pm; core_cmfb_pm (signoff/core.toml)
-     - 67.7 to 80.4 deg in the macro, 64.4 to 80.5 deg on core and cmfb alone (met)
+     - The core CM node is a pole of the loop; UGF at most 0.45 of the other pole: the Miller capacitor went
+       from 3.2 to 5.3 pF when the ff_highrc crossing read 0.60.
+     - cmfb_pm; core_cmfb_pm (signoff/core.toml); bench/blocks/cmfb_loop.sp at the corners and crossings
+     - 83.2 to 95.6 deg in the macro, 79.4 to 95.6 deg on core and cmfb alone (met); UGF over the CM pole 0.06 to
+       0.22 at the corners, 0.44 at ff_highrc
    * - R10. Duplicate runs in the law rows, and a swing figure.
      - Low
      - Law rows at tt, ss_cold and ff_cold, with the reason written in the lock.
@@ -83,29 +88,32 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - generator's additive term 1.8 % sigma, quads 3.8 %; ten dies met
    * - S3. The trimmed-law budget understated the slope residue and held the floor at one sigma only.
      - Medium
-     - The intercept code centres the largest and smallest errors of the whole law; only pairs of 40.3 dB or
-       more are kept (R16). The floor at three sigma (19 %) does not fit beside a 0.56 dB slope residue.
+     - The intercept code centres the largest and smallest errors of the whole law; only pairs of 40.45 dB or
+       more are kept (R16). The floor at three sigma (15 %) does not fit beside the slope residue (up to 0.63 dB
+       with the 40.45 dB range floor, over the 0.55 dB the budget gave it).
      - pytest test_centring_uses_the_whole_law; law_after_trim_mc
-     - ten dies met (0.76 dB worst); the three-sigma budget is open and listed
+     - ten dies met (0.87 dB worst); the three-sigma floor is open and listed (floor_three_sigma)
    * - R11. Replica steering could not hold the per-die law: 8 of 10 dies over 1 dB, up to 15.5 dB.
      - High
      - Quads in saturation (W 24.5 L 20, 8 fingers a device, 48 uA a device); Vc - Vr as I_e through one
        resistor, the midpoint held by one buffer; I_0 from a saturated quad-finger replica.
      - law_after_trim_mc; expgen_floor; law_over_pvt; function_tt
-     - met: 0.39 to 0.76 dB over ten dies
+     - met: 0.46 to 0.87 dB over ten dies
    * - R12. The untrimmed slope scaled with absolute resistance: 46 to 62.6 dB/V.
      - High
      - The gain cell's tail, the DAC units and the counter come from a UT/R line (two Widlar stages in the bias
        block); every slope term is a resistor or current ratio.
      - trim bench untrimmed slope at every corner and die; expgen_law at the crossings; row trim_reach_slope
        (model bench, every corner) and its planted fault slope_msb_on_intercept
-     - 49.9 to 53.1 dB/V at the corners, 48.2 to 53.8 dB/V over the ten dies; crossings in the design notes;
-       trim_reach_slope 49.8 to 53.4 dB/V (met, 44.6 to 58.1), 43.4 dB/V at tt under the fault (caught)
+     - 50.4 to 53.6 dB/V at the corners, 48.7 to 54.6 dB/V over the ten dies; crossings in the design notes;
+       trim_reach_slope 49.9 to 53.5 dB/V (met, 44.6 to 58.1), 41.5 to 45.0 dB/V under the fault, outside at
+       four corners (caught)
    * - R13. The generator's loops had no stability figure; the control step settled in 13 and 59 us.
      - High
      - Each loop of expgen has a pin pair so that a bench can open it; settling from a smaller gain-cell node.
      - buffer bench (buffer_pm); func bench settle_up_us and settle_down_us
-     - 55.5 to 89.8 deg (met, limit 45); 4.67 / 4.84 us at tt, 3.76 to 5.78 us over the corners; the datasheet's table of other figures
+     - 55.3 to 77.8 deg (met, limit 45); 3.27 / 4.22 us at tt, 2.73 to 4.77 us over the corners (aim 5 us, met
+       since the gain cell's fingers went from L 6 to L 4.5); the datasheet's table of other figures
    * - R14. vc runs into vdd at 85 C and 1.7 V.
      - High
      - The midpoint is held at vref + 4/9 (vdd - vref), 1.26 V at 1.7 V, and Vov0 about 0.19 V.
@@ -115,14 +123,24 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - High
      - Budget 6 % at x = 0.0047; quad current doubled (48 uA a device) at L 20, the longest binned length.
      - expgen_floor (30 seeds); law_after_trim_mc
-     - 4.0 % sigma against 6 % (6.2 % on the same seeds with the earlier netlist order); ten dies met
+     - 5.04 % sigma against 6 % over 100 samples (4.0 % on the first 30 of an earlier run); ten dies met
    * - R16. The tester could keep a pair under its own range floor (40.27 dB at codes 15/8).
      - Medium
-     - Only pairs whose measured range is 40.3 dB or more are kept.
-     - pytest FloorDie (+10 % floor, 51.5 dB/V)
-     - fixed: codes 15/9, 41.06 dB, 0.71 dB
+     - Only pairs whose measured range reaches the floor (40.45 dB) are kept.
+     - pytest FloorDie (+10 % floor, 51.7 dB/V: its first round ends at 15/8 with 40.43 dB)
+     - fixed: codes 15/9, 41.21 dB, 0.77 dB
    * - R17. The top compression drifts with temperature; a corner trimmed to 40.30 dB read 39.97 dB at ff_hot.
      - High
      - n-diffusion units in the scaling chain lift the slope when hot.
      - gain_range at ss_hot and ff_hot; law_over_pvt
-     - slope at 85 C: +1.1 % (tt), +1.7 % (ss), -0.3 % (ff), short of +1 % at ff, listed; gain_range met
+     - slope at 85 C with codes held: +1.03 / +1.33 % (tt), +1.73 / +2.14 % (ss), -0.52 / -0.25 % (ff) at 1.7 /
+       1.9 V, short of +1 % at ff, listed (slope_drift); gain_range met (40.69 dB worst)
+   * - X1. The crossings (slow and cold at both supplies, fast and hot at low supply, passives against transistors):
+       the outstage gain read 13.67 / 16.07 dB, the CMFB's unity-gain frequency 0.60 of the core CM pole at
+       ff_highrc, and a holding amplifier's follower 48 mV over Vdsat at ss_lowrc.
+     - Medium
+     - Outstage on the UT/R line with a W 16 L 0.18 pair; Miller capacitor 5.3 pF; the follower at W 16. The two
+       passive crossings are corners of the block benches.
+     - bench/blocks/outstage_ac.sp, cmfb_loop.sp, expgen_headroom.sp at ss_lowrc and ff_highrc and with
+       --at vdd at ss_cold and ff_hot
+     - 14.81 to 15.30 dB; 0.44; 59.0 mV (met); the macro's rows were not run at the crossings

@@ -20,11 +20,12 @@ xdiode_pbout pb_out pb_out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.
 xdiode_ref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NB LINE SOURCES
-* nb_out is mirrored from the pb_out diode itself, so that diode and its sink drop out of
-* the ratio of nb_out to pb_out. No cascode: every source drains an identical nb diode, so
+* nb_out is mirrored from the UT/R line's diode (pb_exp), like nb_dac: the outstage's gain
+* is gm R_L, which holds with R and T only on a current of UT/R. pb_out stays on iptat and
+* is not used by the outstage. No cascode: every source drains an identical nb diode, so
 * all lines match each other; a pfet_01v8 cascode could only hold them near 0.3 V, not at
 * the reference's Vsg (vdd - 2 Vsg < 0), and would not remove their common error.
-xpout nb_out pb_out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout nb_out pb_exp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ from the UT/R line below
 xpcore nb_core pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcmfb nb_cmfb pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpexp nb_exp pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -34,7 +34,7 @@ xloadref8 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd
 
 * SCALED COPIES
 * two units of eight: the comparison current is a quarter of the sense current, which keeps
-* the loop's unity-gain frequency near 2.5 MHz with a 3.2 pF capacitor. Both copies see the same
+* the loop's unity-gain frequency near 1.6 MHz with a 5.3 pF capacitor. Both copies see the same
 * drain voltage (turn and compare sit within 40 mV), so their length modulation cancels.
 xcopyref1 compare ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcopyref2 compare ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,9 +73,11 @@ xgain7 vcmfb compare vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 xgain8 vcmfb compare vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * COMPENSATION
-* Miller capacitor 3.2 pF; the 12 kOhm series resistor sits above 1/gm of the gain stage and
-* puts the zero in the left half-plane
+* Miller capacitor 5.3 pF; the 12 kOhm series resistor sits above 1/gm of the gain stage and
+* puts the zero in the left half-plane. Above that zero the loop gain is flat, so the unity-gain
+* frequency falls slower than 1/C: 3.2 pF left it at 0.60 of the core's CM pole at ff_highrc,
+* 5.3 pF (40 x 66) takes it to 0.44, under the 0.45 rule (cmfb_loop)
 xnull compare zero vss sky130_fd_pr__res_high_po w=0.69 l=25
-xmiller zero vcmfb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xmiller zero vcmfb sky130_fd_pr__cap_mim_m3_1 w=40 l=66
 
 .ends cmfb

@@ -92,7 +92,7 @@ xamp_in_sense3 amp_in_out vground_in amp_in_tail vss sky130_fd_pr__nfet_01v8_lvt
 xamp_in_sense4 amp_in_out vground_in amp_in_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xamp_in_load amp_in_mirror amp_in_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.26 uA/um, gm/ID 13, L 2: build/gmid/pfet_01v8.csv
 xamp_in_loadout amp_in_out amp_in_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfollow_in gain_in amp_in_gate vground_in vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, gm/ID 22 to 24, L 1: build/gmid/nfet_01v8_lvt.csv
+xfollow_in gain_in amp_in_gate vground_in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower, gm/ID 28 to 30 at ss_lowrc, L 1: build/gmid/nfet_01v8_lvt.csv; W 16, not 8: Vdsat 6 mV lower, 54 mV over it at vctrl 0.3 V and ss_lowrc (expgen_headroom)
 xamp_in_comp amp_in_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: dominant pole
 
 * HOLDING AMPLIFIER AT VGROUND_SUM
@@ -111,46 +111,48 @@ xfollow_sum gain_sum amp_sum_gate vground_sum vss sky130_fd_pr__nfet_01v8_lvt w=
 xamp_sum_comp amp_sum_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: dominant pole
 
 * GAIN CELL
-* all in own wells with body at source, so both pairs see the same slope factor. Fingers of W 30 L 6: L 8
-* settled the gain 6.5 us after a control step (the input nodes carry 21 gates), L 4 cost 2 % of slope at
-* ff_hot. Five output fingers against eight input ones run the outputs at 2.4 times the input density;
+* all in own wells with body at source, so both pairs see the same slope factor. Fingers of W 22.5 L 4.5: at
+* a fixed inversion level the gate capacitance over gm goes as L^2, and the input nodes (21 gates) set the gain's
+* settling after a control step (6.5 us with L 8, 5.8 us with W 30 L 6 at ss_hot, 4.8 us now); the shorter
+* fingers cost 0.6 % of slope (1.0 % at ff_hot), which the scaling chains give back. Five output fingers
+* against eight input ones run the outputs at 2.4 times the input density;
 * the moderate inversion this sets bends the slope's temperature curve up at both ends, against the
 * exponential pair's slope factor, which rises when cold (runs at -20, 27 and 85 C)
 xgain_top vdd gain_top vss sky130_fd_pr__res_high_po w=0.5 l=179 $ 120 kOhm: 0.3 V for the tail source, 0.065 V left for the followers at ss_cold
-xgain_input1 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 0.1 uA/finger at balance, weak inversion
-xgain_input2 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_input3 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_input4 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_input5 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_input6 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_input7 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_input8 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_copy1 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ copy of I1 into the sum node
-xgain_copy2 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_copy3 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_copy4 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_copy5 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_copy6 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_copy7 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_copy8 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_sum1 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ carries 2 I_s - I1 = I_s + dI
-xgain_sum2 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_sum3 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_sum4 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_sum5 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_sum6 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_sum7 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_sum8 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_ref1 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_ref2 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_ref3 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_ref4 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_ref5 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_exp1 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_exp2 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_exp3 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_exp4 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xgain_exp5 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xgain_input1 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 0.1 uA/finger at balance, weak inversion
+xgain_input2 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_input3 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_input4 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_input5 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_input6 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_input7 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_input8 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_copy1 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ copy of I1 into the sum node
+xgain_copy2 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_copy3 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_copy4 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_copy5 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_copy6 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_copy7 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_copy8 gain_sum gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_sum1 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ carries 2 I_s - I1 = I_s + dI
+xgain_sum2 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_sum3 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_sum4 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_sum5 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_sum6 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_sum7 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_sum8 gain_sum gain_sum gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_ref1 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_ref2 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_ref3 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_ref4 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_ref5 ref_gate gain_in gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_exp1 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_exp2 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_exp3 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_exp4 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xgain_exp5 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * TAIL
 * one nptat unit through a cascode into a low-density PMOS diode, four for four into the tail: 2.5 uA base
@@ -195,20 +197,22 @@ xslope_out5 gain_tail slope_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58
 * SCALING RESISTORS
 * each side 18 units above its tap and 2 below it to the common diode. 10 of the 18 are n-diffusion
 * (TC 1.4e-3/K against 0.5e-3/K for res_high_po): the chain's larger temperature coefficient lifts the slope
-* at 85 C by about 3 % (tt), which puts it at -0.4 / +1.1 % of its 27 C value at -20 / 85 C.
+* at 85 C by about 3 % (tt), which puts it at -0.4 / +1.1 % of its 27 C value at -20 / 85 C (tt; ss -0.7 / +2.0 %,
+* ff -0.1 / -0.8 %). The n-diffusion units are 42.0 long, not 41.4: 0.8 % more slope, for what the gain cell's
+* L 4.5 fingers cost.
 * The intercept DAC enters exp_tap (0.25 uA a code x 9 kOhm: 0.5 dB a code), the counter ref_tap.
 xscale_exp1 exp_gate scale_exp_1 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
 xscale_exp2 scale_exp_1 scale_exp_2 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
-xscale_exp3 scale_exp_2 scale_exp_3 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp4 scale_exp_3 scale_exp_4 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp5 scale_exp_4 scale_exp_5 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp6 scale_exp_5 scale_exp_6 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp7 scale_exp_6 scale_exp_7 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp8 scale_exp_7 scale_exp_8 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp9 scale_exp_8 scale_exp_9 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp10 scale_exp_9 scale_exp_10 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp11 scale_exp_10 scale_exp_11 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_exp12 scale_exp_11 scale_exp_12 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
+xscale_exp3 scale_exp_2 scale_exp_3 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp4 scale_exp_3 scale_exp_4 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp5 scale_exp_4 scale_exp_5 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp6 scale_exp_5 scale_exp_6 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp7 scale_exp_6 scale_exp_7 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp8 scale_exp_7 scale_exp_8 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp9 scale_exp_8 scale_exp_9 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp10 scale_exp_9 scale_exp_10 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp11 scale_exp_10 scale_exp_11 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_exp12 scale_exp_11 scale_exp_12 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
 xscale_exp13 scale_exp_12 scale_exp_13 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
 xscale_exp14 scale_exp_13 scale_exp_14 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
 xscale_exp15 scale_exp_14 scale_exp_15 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
@@ -219,16 +223,16 @@ xscale_exptap1 exp_tap scale_exptap_1 vss sky130_fd_pr__res_high_po w=0.5 l=5.74
 xscale_exptap2 scale_exptap_1 scale_common vss sky130_fd_pr__res_high_po w=0.5 l=5.74
 xscale_ref1 ref_gate scale_ref_1 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
 xscale_ref2 scale_ref_1 scale_ref_2 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
-xscale_ref3 scale_ref_2 scale_ref_3 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref4 scale_ref_3 scale_ref_4 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref5 scale_ref_4 scale_ref_5 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref6 scale_ref_5 scale_ref_6 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref7 scale_ref_6 scale_ref_7 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref8 scale_ref_7 scale_ref_8 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref9 scale_ref_8 scale_ref_9 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref10 scale_ref_9 scale_ref_10 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref11 scale_ref_10 scale_ref_11 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
-xscale_ref12 scale_ref_11 scale_ref_12 vss sky130_fd_pr__res_generic_nd w=1 l=41.4
+xscale_ref3 scale_ref_2 scale_ref_3 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref4 scale_ref_3 scale_ref_4 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref5 scale_ref_4 scale_ref_5 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref6 scale_ref_5 scale_ref_6 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref7 scale_ref_6 scale_ref_7 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref8 scale_ref_7 scale_ref_8 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref9 scale_ref_8 scale_ref_9 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref10 scale_ref_9 scale_ref_10 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref11 scale_ref_10 scale_ref_11 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
+xscale_ref12 scale_ref_11 scale_ref_12 vss sky130_fd_pr__res_generic_nd w=1 l=42.0
 xscale_ref13 scale_ref_12 scale_ref_13 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
 xscale_ref14 scale_ref_13 scale_ref_14 vss sky130_fd_pr__res_high_po w=0.5 l=5.67
 xscale_ref15 scale_ref_14 scale_ref_15 vss sky130_fd_pr__res_high_po w=0.5 l=5.67

@@ -311,7 +311,8 @@ def cmfb():
     null = block.part([Res(0.69, 25, [("compare", "zero")])], ["zero", "vcmfb"], ["compare"], 0, 0)
     wires = block.track_y
     x = null[2] + 3.5
-    capacitor(block.cell, x, null[1], 40, 40, wires["zero"], wires["vcmfb"], null[2] - RING - 0.3)
+    miller_w, miller_l = 40, 66  # 5.3 pF, as ip/cmfb.spice
+    capacitor(block.cell, x, null[1], miller_w, miller_l, wires["zero"], wires["vcmfb"], null[2] - RING - 0.3)
 
     # NMOS
     sense = Mos("nfet_01v8_lvt", 4, 4, ["sum", "taila", "ref", "tailb", "sum"], ["outp", "vcmref", "vcmref", "outn"])
@@ -319,7 +320,7 @@ def cmfb():
     mirror = Mos("nfet_01v8", 1, 2, ["pgate", "vss", "turn", "vss", "compare", "vss"], ["nb", "turn", "turn", "turn", "turn"])
     gain = Mos("nfet_01v8", 5, 1, ["vss", "vcmfb"] * 4 + ["vss"], ["compare"] * 8)
     nmos = block.part([sense, tails, mirror, gain], ["sum", "ref", "taila", "tailb", "pgate", "turn", "compare", "vcmfb", "vss"],
-                      ["outp", "outn", "vcmref", "nb", "turn", "compare"], 0, max(null[3], null[1] + 40.2) + 1.0)
+                      ["outp", "outn", "vcmref", "nb", "turn", "compare"], 0, max(null[3], null[1] + miller_l + 0.2) + 1.0)
 
     # PMOS
     # diode loads interleaved in pairs; the scaled copies sit at the centre

@@ -9,12 +9,17 @@ from emevga.trim import LAW_POINTS, RANGE_FLOOR_DB, TableDie, TrimError, lin_ran
 
 CASES = Path(__file__).parent / "cases"
 
+# the largest slope residue a kept code can leave at the end points: the slope lies between
+# the floor's (floor / 0.8 dB/V) and one 2 % code above it
+SLOPE_RESIDUE_DB = 0.4 * (RANGE_FLOOR_DB / 0.8 * 1.02 - 50.0)
+
 
 class LawDie:
     """A die whose gain follows a straight law with known errors, an optional
-    hard ceiling, curvature, and slope-code step."""
+    hard ceiling, curvature, and slope-code step. The default slope, 52 dB/V,
+    takes slope code 7: 52 x 0.98 x 0.8 = 40.77 dB of range, over the floor."""
 
-    def __init__(self, intercept_error=0.0, slope=51.5, ceiling=None, curvature=0.0, slope_step=0.02):
+    def __init__(self, intercept_error=0.0, slope=52.0, ceiling=None, curvature=0.0, slope_step=0.02):
         self.intercept_error = intercept_error
         self.slope = slope
         self.ceiling = ceiling
@@ -67,12 +72,14 @@ def test_intercept_errors_both_directions(error, expected_ci):
     assert worst < 0.5
 
 
-@pytest.mark.parametrize("slope, expected_cs", [(46.0, 13), (56.0, 3), (51.5, 7), (50.0, 9)])
+# 56 dB/V at code 3 spans 40.32 dB and 51.5 dB/V at code 7 spans 40.38 dB, both under the 40.45 dB floor:
+# the tester measures again and raises each by one code
+@pytest.mark.parametrize("slope, expected_cs", [(46.0, 13), (56.0, 4), (51.5, 8), (50.0, 9)])
 def test_slope_errors_both_directions(slope, expected_cs):
     ci, cs, worst, law = trimmed(LawDie(slope=slope))
     assert cs == expected_cs
-    assert law[-1][1] - law[0][1] >= 40.3
-    assert worst < 0.5
+    assert law[-1][1] - law[0][1] >= RANGE_FLOOR_DB
+    assert worst <= SLOPE_RESIDUE_DB + 0.01
 
 
 def test_slope_code_raised_after_measuring_again():
@@ -80,14 +87,14 @@ def test_slope_code_raised_after_measuring_again():
     die = LawDie(slope=46.0, slope_step=0.019)
     ci, cs, worst, law = trimmed(die)
     assert cs == 14
-    assert law[-1][1] - law[0][1] >= 40.3
+    assert law[-1][1] - law[0][1] >= RANGE_FLOOR_DB
 
 
 def test_codes_at_both_clips_are_reachable():
     assert trimmed(LawDie(intercept_error=+8.0))[0] == 0
     assert trimmed(LawDie(intercept_error=-7.5))[0] == 31
-    assert trimmed(LawDie(slope=60.0))[1] == 0
-    assert trimmed(LawDie(slope=44.2))[1] == 15
+    assert trimmed(LawDie(slope=61.0))[1] == 0  # code 0 spans 61 x 0.84 x 0.8 = 40.99 dB
+    assert trimmed(LawDie(slope=44.5))[1] == 15  # code 15 spans 44.5 x 1.14 x 0.8 = 40.58 dB
 
 
 @pytest.mark.parametrize("die", [
@@ -104,7 +111,7 @@ def test_too_steep_a_slope_takes_code_zero():
     # 62 dB/V at code 0 is 52.1 dB/V: the range holds and the law error is what remains
     ci, cs, worst, law = trimmed(LawDie(slope=62.0))
     assert cs == 0
-    assert law[-1][1] - law[0][1] >= 40.3
+    assert law[-1][1] - law[0][1] >= RANGE_FLOOR_DB
     assert worst == pytest.approx(0.4 * (62.0 * 0.84 - 50.0), abs=0.01)
 
 
@@ -129,7 +136,8 @@ def test_report_flag_prints_a_clipped_die(tmp_path, capsys):
     assert trim.main(["--table", str(path), "--report"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert int(figures["code_int"]) == 0
-    assert float(figures["law_err_db"]) == pytest.approx(1.0, abs=0.2)
+    # 1 dB of intercept that code 0 cannot remove, plus the slope residue at code 7 at the end points
+    assert float(figures["law_err_db"]) == pytest.approx(1.0 + 0.4 * (52.0 * 0.98 - 50.0), abs=0.05)
 
 
 def test_saturated_top_does_not_mistrim():
@@ -141,10 +149,11 @@ def test_saturated_top_does_not_mistrim():
 
 def test_kept_pair_reaches_the_range():
     # the first round ends at 15/8 with the best law, but there the floor stands 0.5 dB
-    # higher against the law and leaves 40.27 dB of range; the second round ends at 15/9
-    die = FloorDie(floor=0.10, slope=51.5)
+    # higher against the law and leaves 40.43 dB of range; the second round ends at 15/9
+    die = FloorDie(floor=0.10, slope=51.7)
     assert span(die, 16, 8) >= RANGE_FLOOR_DB
-    assert span(die, 15, 8) == pytest.approx(40.27, abs=0.01)
+    assert span(die, 15, 8) == pytest.approx(40.43, abs=0.01)
+    assert span(die, 15, 8) < RANGE_FLOOR_DB
     ci, cs, worst, law = trimmed(die)
     assert (ci, cs) == (15, 9)
     assert law[-1][1] - law[0][1] >= RANGE_FLOOR_DB
@@ -152,7 +161,7 @@ def test_kept_pair_reaches_the_range():
 
 
 def test_no_pair_reaching_the_range_falls_back():
-    # 44 dB/V less the floor's 0.83 dB stays under 40.3 dB at slope code 15
+    # 44 dB/V less the floor's 0.83 dB stays under the range floor at slope code 15
     die = FloorDie(floor=0.10, slope=44.0)
     with pytest.raises(TrimError):
         trimmed(die)
@@ -214,7 +223,7 @@ def test_table_cli_prints_codes_and_law(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert int(figures["code_int"]) == 12
     assert float(figures["law_err_db"]) < 0.5
-    assert float(figures["range_db"]) >= 40.3
+    assert float(figures["range_db"]) >= RANGE_FLOOR_DB
 
 
 def test_table_cli_rejects_a_die_over_the_limit(tmp_path):

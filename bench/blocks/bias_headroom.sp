@@ -1,4 +1,4 @@
-bias: Vds - Vdsat of every device group, the UT/R line's Widlar stages included, and the nb_out to pb_out ratio (run with --schematic)
+bias: Vds - Vdsat of every device group, the UT/R line's Widlar stages included, and the nb_out to pb_exp ratio (run with --schematic)
 
 Vdd vdd 0 {vdd}
 Bptat vdd iptat I = 10u*(temper+273.15)/300.15
@@ -34,8 +34,9 @@ let vds_wid2_b_v = abs(@m.xbias.xwid2_b1.msky130_fd_pr__nfet_01v8[vds])
 echo "vds_sink_v = $&vds_sink_v"
 echo "vds_wid2_b_v = $&vds_wid2_b_v"
 let idiode_nbout = @m.xbias.xdiode_out.msky130_fd_pr__nfet_01v8[id]
-let idiode_pbout = @m.xbias.xdiode_pbout.msky130_fd_pr__pfet_01v8[id]
-let line_match_pct = 100*(abs(idiode_pbout)/abs(idiode_nbout) - 1)
+let idiode_pbexp = @m.xbias.xdiode_pbexp.msky130_fd_pr__pfet_01v8[id]
+* nb_out is mirrored from the UT/R line's diode, which also carries the second Widlar stage's current
+let line_match_pct = 100*(abs(idiode_nbout)/abs(idiode_pbexp) - 1)
 echo "line_match_pct = $&line_match_pct"
 .endc
 .end

@@ -13,7 +13,7 @@ xbias iptat vref nb_core nb_cmfb nb_out pb_out nb_exp pb_exp nb_dac vcmref vdd 0
 
 * RECEIVERS
 * one unit of each line, its drain held at the line voltage, so it reads the line's unit current; pb_out has no
-* receiver in the outstage, one unit reads it
+* receiver in the outstage (nb_out comes from the UT/R line), one unit reads it
 Ecore dcore 0 nb_core 0 1
 Vicore dcore rcore 0
 xrcore rcore nb_core 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,19 +52,19 @@ let inout_ua = 1e6*i(Vinout)[n]
 let ipout_ua = 1e6*i(Vipout)[n]
 let inexp_ua = 1e6*i(Vinexp)[n]
 let core_err_pct = 100*(icore_ua/(1e6*iunit) - 1)
-let out_match_pct = 100*(ipout_ua/inout_ua - 1)
 echo "icore_ua = $&icore_ua"
 echo "icmfb_ua = $&icmfb_ua"
 echo "inout_ua = $&inout_ua"
 echo "ipout_ua = $&ipout_ua"
 echo "inexp_ua = $&inexp_ua"
 echo "core_err_pct = $&core_err_pct"
-echo "out_match_pct = $&out_match_pct"
 * UT/R LINE: each Widlar resistor's drop in units of UT holds still where the line is UT/R
 let ut = 1.380649e-23*v(tkelvin)[n]/1.602177e-19
 let ipexp_ua = 1e6*i(Vipexp)[n]
 let indac_ua = 1e6*i(Vindac)[n]
 let dac_match_pct = 100*(indac_ua/ipexp_ua - 1)
+* nb_out is a copy of the UT/R line too (the outstage gain is gm R_L)
+let out_match_pct = 100*(inout_ua/ipexp_ua - 1)
 let wid1_mv = 1000*v(xbias.wid1_s)[n]
 let wid2_mv = 1000*v(xbias.wid2_s)[n]
 let wid1_ut = v(xbias.wid1_s)[n]/ut
@@ -72,6 +72,7 @@ let wid2_ut = v(xbias.wid2_s)[n]/ut
 echo "ipexp_ua = $&ipexp_ua"
 echo "indac_ua = $&indac_ua"
 echo "dac_match_pct = $&dac_match_pct"
+echo "out_match_pct = $&out_match_pct"
 echo "wid1_mv = $&wid1_mv"
 echo "wid2_mv = $&wid2_mv"
 echo "wid1_ut = $&wid1_ut"

@@ -2,10 +2,10 @@
 
 At 27 C and 1.8 V it measures the gain at the control end points, sets the
 slope code, measures again (raising the slope code while the range is under
-40.3 dB), sets the intercept code so that the largest and smallest errors of
+40.45 dB), sets the intercept code so that the largest and smallest errors of
 the law over 0.3..1.1 V are centred, and repeats both solutions at the new
 codes until they hold. Of the pairs of codes it ends a round on, it keeps the
-one of least law error among those whose range reaches 40.3 dB. It then
+one of least law error among those whose range reaches 40.45 dB. It then
 prints the codes and the residual law.
 
     python3 -m emevga.trim --table FILE      gains from a table (ci, cs, vctrl, gain_db)
@@ -34,7 +34,9 @@ PIVOT = 0.7
 
 CI_MID, CI_MAX, CI_STEP_DB = 16, 31, 0.5
 CS_MID, CS_MAX, CS_STEP = 8, 15, 0.02
-RANGE_FLOOR_DB = 40.3
+# The range floor covers the slope's fall at -20 C and 1.7 V with the codes held (up to -0.95 %
+# at the corners, sign-off trim bench): 40.45 dB x 0.9905 = 40.07 dB against the 40 dB row.
+RANGE_FLOOR_DB = 40.45
 LAW_LIMIT_DB = 1.0
 MAX_ROUNDS = 6
 

@@ -16,12 +16,12 @@ with its fitted parameters. Its tables and plots are generated from a sign-off r
 
 From `signoff run signoff/emevga.toml` of this revision: the core and its CMFB are drawn (`layout/core.py`) and
 simulated from their extraction (capacitance only); bias, expgen, trimdac and outstage from their schematics. Every
-binding row is met at every corner: gain range 40.13 dB worst (ff_cold), law error after trim 0.71 dB worst at 27 C
-and 1.8 V and 0.76 dB over the ten mismatch dies, 1.50 dB with the codes held over supply and temperature, bandwidth
-3.92 MHz at +35 dB, output 1 dB compression 1191 mVpp, CMFB and generator loops 67.7 and 55.5 deg of phase margin,
-0.68 mW at tt, start-up 9.24 us, and the Verilog-A model within 0.13 dB of the transistors at the five control points.
-The stretch row db_linear_range is missed (36.25 dB at ss_hot). The run ends SIGNOFF OPEN: what it does not meet
-stands in `signoff/pending`. `signoff run signoff/core.toml` checks the drawn core and cmfb on their own: DRC in Magic
+binding row is met at every corner: gain range 40.69 dB worst (tt), law error after trim 0.66 dB worst at 27 C
+and 1.8 V and 0.87 dB over the ten mismatch dies, 1.56 dB with the codes held over supply and temperature, bandwidth
+3.99 MHz at +35 dB, output 1 dB compression 1708 mVpp, CMFB and generator loops 83.2 and 55.3 deg of phase margin,
+0.69 mW at tt, start-up 12.6 us, and the Verilog-A model within 0.13 dB of the transistors at the five control points.
+The stretch row db_linear_range is missed (35 dB at ss_hot). The run ends SIGNOFF PASS; the design figures not yet
+met stand in `signoff/pending`, each with its best figure and its recorded attempts. `signoff run signoff/core.toml` checks the drawn core and cmfb on their own: DRC in Magic
 and KLayout, LVS, extraction, the CMFB's phase margin on the extracted core and CMFB alone, and the planted layout
 fault. How each block got its sizes, what failed on the way and each block's headroom at the extreme corners and the
 crossings are in the design notes; the design review's findings and the runs that cover them are in the review

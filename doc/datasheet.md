@@ -70,11 +70,11 @@ trim bench runs on the transistors through one ngspice session a die) works at 2
 
 1. at mid codes (16 / 8) measure the gain at 0.3 and 1.1 V; the slope is their difference over 0.8 V;
 2. set the slope code that brings the slope to 50 dB/V, measure both ends again, and raise the code while the range
-   is under 40.3 dB;
+   is under 40.45 dB (the range the held codes need at -20 C and 1.7 V, where the slope falls up to 0.95 %);
 3. measure the law at 0.3 to 1.1 V in 0.1 V steps and set the intercept code that centres its largest and smallest
    errors;
 4. repeat 2 and 3 at the new codes until a pair of codes repeats; keep the pair of least law error among those whose
-   range reaches 40.3 dB;
+   range reaches 40.45 dB;
 5. reject a die whose trimmed law is more than 1 dB from the line.
 
 Each measurement is the gain at 10 kHz at one control voltage. The tester's test time is the count of distinct
@@ -94,24 +94,24 @@ reach, on the untrimmed law that the fitted model reads).
 
 | row | limit | worst | unit | where | margin | status | from |
 |---|---|---|---|---|---|---|---|
-| gain_range | at least 40 | 40.131 | dB | ff_cold | +0.131 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| law_after_trim | at most 1 | 0.714 | dB | ss_cold temp=27 vdd=1.8 | +0.286 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| law_after_trim_mc | at most 1 | 0.7559 | dB | tt temp=27 vdd=1.8 sample 7 | +0.2441 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| law_over_pvt | at most 2.5 | 1.503 | dB | ss_cold temp=85 vdd=1.7 | +0.997 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| bw_max_gain | at least 1 | 3.9177 | MHz | ff_hot | +2.918 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| p1db_max_gain | at least 400 | 1191 | mVpp | ff_cold | +791 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| cmfb_pm | at least 55 | 67.716 | deg | ff_hot vctrl=1.1 | +12.72 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| buffer_pm | at least 45 | 55.498 | deg | ff_cold vctrl=0.3 | +10.5 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| power_tt | at most 1.5 | 0.67696 | mW | tt vctrl=1.1 | +0.823 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| noise_in | at most 40 | 20.405 | uVrms | ss_hot | +19.59 | met on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic |
-| db_linear_range | at least 50 | 36.25 | dB | ss_hot | -13.75 | missed on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic |
-| offset_in | no limit | 0.82926 | mV | tt, sigma of 30 samples |  | measured on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic |
-| function_tt | at most 1 | 0.22225 | dB | tt | +0.7777 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| function_corners | at least 0.85, at most 0.95 | 0.90405 | V | ss_cold | +0.04595 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| startup | at most 20 | 9.24 | us | ss_cold vctrl=1.1 | +10.76 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
-| model_agree | at most 0.5 | 0.12898 | dB | ss_hot | +0.371 | met on the schematic | model against transistors |
-| trim_reach_slope | at least 44.6, at most 58.1 | 53.376 | dB/V | ff_cold | +4.724 | met on the schematic | model fitted to the transistors |
-| trim_reach_intercept | at least -7, at most 7.5 | -4.2282 | dB | ff_cold | +2.772 | met on the schematic | model fitted to the transistors |
+| gain_range | at least 40 | 40.691 | dB | tt | +0.691 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| law_after_trim | at most 1 | 0.6563 | dB | ff_cold temp=27 vdd=1.8 | +0.3437 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| law_after_trim_mc | at most 1 | 0.8671 | dB | tt temp=27 vdd=1.8 sample 10 | +0.1329 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| law_over_pvt | at most 2.5 | 1.5642 | dB | ss_cold temp=85 vdd=1.7 | +0.9358 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| bw_max_gain | at least 1 | 3.9873 | MHz | ff_hot | +2.987 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| p1db_max_gain | at least 400 | 1708 | mVpp | ff_hot | +1308 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| cmfb_pm | at least 55 | 83.179 | deg | ff_hot vctrl=1.1 | +28.18 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| buffer_pm | at least 45 | 55.274 | deg | ff_cold vctrl=0.3 | +10.27 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| power_tt | at most 1.5 | 0.69442 | mW | tt vctrl=1.1 | +0.8056 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| noise_in | at most 40 | 20.46 | uVrms | ss_hot | +19.54 | met on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic |
+| db_linear_range | at least 50 | 35 | dB | ss_hot | -15 | missed on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic |
+| offset_in | no limit | 1.0716 | mV | tt, sigma of 30 samples |  | measured on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic |
+| function_tt | at most 1 | 0.21245 | dB | tt | +0.7875 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| function_corners | at least 0.85, at most 0.95 | 0.90492 | V | ss_cold | +0.04508 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| startup | at most 20 | 12.56 | us | ff_cold vctrl=0.3 | +7.44 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic |
+| model_agree | at most 0.5 | 0.12955 | dB | ss_hot | +0.3705 | met on the schematic | model against transistors |
+| trim_reach_slope | at least 44.6, at most 58.1 | 53.464 | dB/V | ff_cold | +4.636 | met on the schematic | model fitted to the transistors |
+| trim_reach_intercept | at least -7, at most 7.5 | -3.4477 | dB | ff_cold | +3.552 | met on the schematic | model fitted to the transistors |
 <!-- results: end -->
 
 ## Law before and after trim
@@ -143,21 +143,21 @@ sign-off run.
 
 | figure | value | where | from |
 |---|---|---|---|
-| input 1 dB compression at Vctrl 0.3 V (-5 dB), differential | 348 to 532 mVpp | tt 454, ss_cold 387, ss_hot 477, ff_cold 348, ff_hot 532 | model bench, quasi-static transfer of the transistors (fundamental of a sine through it) |
-| output 1 dB compression at Vctrl 1.1 V, quasi-static | 1.22e+03 to 1.85e+03 mVpp | tt 1.64e+03, ss_cold 1.53e+03, ss_hot 1.85e+03, ff_cold 1.22e+03, ff_hot 1.54e+03 | model bench, transistors (the row p1db_max_gain is the 100 kHz transient) |
-| gain settling within 0.5 dB, control 0.3 to 1.1 V | 3.76 to 5.76 us | tt 4.67, ss_cold 4.41, ss_hot 5.76, ff_cold 3.76, ff_hot 4.8 | func bench, transistors, mid codes, 1 MHz tone |
-| gain settling within 0.5 dB, control 1.1 to 0.3 V | 4.26 to 5.78 us | tt 4.84, ss_cold 4.93, ss_hot 5.78, ff_cold 4.26, ff_hot 4.79 | func bench, transistors, mid codes, 1 MHz tone |
-| -3 dB bandwidth at Vctrl 1.1 V, mid codes | 4.02 to 4.81 MHz | tt 4.41, ss_cold 4.43, ss_hot 4.02, ff_cold 4.81, ff_hot 4.13 | model bench, transistors |
-| supply current at Vctrl 0.3 V (operating point) | 294 to 446 uA | tt 361, ss_cold 294, ss_hot 416, ff_cold 318, ff_hot 446 | model bench, transistors |
-| supply current at Vctrl 1.1 V (operating point) | 304 to 468 uA | tt 376, ss_cold 304, ss_hot 432, ff_cold 332, ff_hot 468 | model bench, transistors |
-| supply current, transient average | 361 to 376 uA | tt 0.3 V 361, tt 1.1 V 376 | power bench, transistors |
-| output common mode at Vctrl 1.1 V (operating point) | 0.899 to 0.904 V | tt 0.901, ss_cold 0.904, ss_hot 0.899, ff_cold 0.902, ff_hot 0.899 | model bench, transistors |
-| output offset at Vctrl 1.1 V, before trim | 43.7 mV sigma, 94.5 mV largest | tt, 30 mismatch samples | offset bench, transistors |
-| input offset at Vctrl 1.1 V, before trim | 0.829 mV sigma | tt, 30 mismatch samples | offset bench, transistors |
-| gains measured by the tester per die | 14 to 36 | 30 trim runs (corners, grid points, ten dies) | trim bench, transistors |
-| model against transistors, every fitted point (0.2 to 1.4 V and the coded points) | 0.0845 to 0.184 dB | tt 0.119, ss_cold 0.0845, ss_hot 0.174, ff_cold 0.0946, ff_hot 0.184 | model bench |
+| input 1 dB compression at Vctrl 0.3 V (-5 dB), differential | 349 to 533 mVpp | tt 454, ss_cold 387, ss_hot 477, ff_cold 349, ff_hot 533 | model bench, quasi-static transfer of the transistors (fundamental of a sine through it) |
+| output 1 dB compression at Vctrl 1.1 V, quasi-static | 1.77e+03 to 1.96e+03 mVpp | tt 1.9e+03, ss_cold 1.79e+03, ss_hot 1.96e+03, ff_cold 1.79e+03, ff_hot 1.77e+03 | model bench, transistors (the row p1db_max_gain is the 100 kHz transient) |
+| gain settling within 0.5 dB, control 0.3 to 1.1 V | 2.73 to 3.87 us | tt 3.27, ss_cold 3.28, ss_hot 3.87, ff_cold 2.73, ff_hot 3.28 | func bench, transistors, mid codes, 1 MHz tone |
+| gain settling within 0.5 dB, control 1.1 to 0.3 V | 3.75 to 4.77 us | tt 4.21, ss_cold 4.37, ss_hot 4.77, ff_cold 3.75, ff_hot 3.83 | func bench, transistors, mid codes, 1 MHz tone |
+| -3 dB bandwidth at Vctrl 1.1 V, mid codes | 4.08 to 4.88 MHz | tt 4.47, ss_cold 4.52, ss_hot 4.08, ff_cold 4.88, ff_hot 4.18 | model bench, transistors |
+| supply current at Vctrl 0.3 V (operating point) | 298 to 466 uA | tt 371, ss_cold 298, ss_hot 416, ff_cold 337, ff_hot 466 | model bench, transistors |
+| supply current at Vctrl 1.1 V (operating point) | 308 to 488 uA | tt 386, ss_cold 308, ss_hot 432, ff_cold 352, ff_hot 488 | model bench, transistors |
+| supply current, transient average | 371 to 386 uA | tt 0.3 V 371, tt 1.1 V 386 | power bench, transistors |
+| output common mode at Vctrl 1.1 V (operating point) | 0.898 to 0.905 V | tt 0.901, ss_cold 0.905, ss_hot 0.9, ff_cold 0.902, ff_hot 0.898 | model bench, transistors |
+| output offset at Vctrl 1.1 V, before trim | 57.9 mV sigma, 129 mV largest | tt, 30 mismatch samples | offset bench, transistors |
+| input offset at Vctrl 1.1 V, before trim | 1.07 mV sigma | tt, 30 mismatch samples | offset bench, transistors |
+| gains measured by the tester per die | 12 to 41 | 30 trim runs (corners, grid points, ten dies) | trim bench, transistors |
+| model against transistors, every fitted point (0.2 to 1.4 V and the coded points) | 0.0851 to 0.187 dB | tt 0.12, ss_cold 0.0851, ss_hot 0.176, ff_cold 0.0956, ff_hot 0.187 | model bench |
 | core area | 30665 um2 (200.0 x 153.3 um) | drawn | layout/core.py |
-| cmfb area | 5680 um2 (80.6 x 70.5 um) | drawn | layout/core.py |
+| cmfb area | 7775 um2 (80.6 x 96.5 um) | drawn | layout/core.py |
 <!-- figures: end -->
 
 Noise (input-referred, 10 kHz to 1 MHz at 1.1 V, from .noise, an estimate), input offset, supply power and start-up
@@ -198,21 +198,21 @@ model_agree's figure. The fitted parameters at each corner:
 
 | parameter | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain_pivot_db | dB | 13.32 | 14.34 | 14.87 | 11.68 | 12.27 |
-| vpivot_v | V | 0.6804 | 0.6846 | 0.6997 | 0.6814 | 0.6925 |
-| slope_db_v | dB/V | 50.4 | 49.08 | 49.16 | 52.52 | 51.45 |
-| bow_db_v2 | dB/V2 | -1.962 | -2.681 | 0.5112 | -3.671 | 0.1263 |
-| cubic_db_v3 | dB/V3 | 8.329 | 4.868 | 12.82 | 6.16 | 10.86 |
-| ceiling_db | dB | 41.52 | 41.75 | 42.93 | 39.46 | 40.6 |
-| knee_per_db | 1/dB | 10 | 10 | 10 | 1.034 | 10 |
-| intercept_step_db | dB | 0.4915 | 0.4725 | 0.4919 | 0.4951 | 0.5081 |
-| slope_step_pct | % | 1.97 | 2.039 | 1.848 | 2.002 | 1.859 |
-| f1_mhz | MHz | 6.845 | 6.889 | 6.243 | 7.472 | 6.417 |
-| f2_mhz | MHz | 6.845 | 6.889 | 6.243 | 7.472 | 6.417 |
-| vsat_mv | mV | 1288 | 1205 | 1457 | 962.8 | 1211 |
-| vocm_v | V | 0.9011 | 0.904 | 0.8989 | 0.9021 | 0.8985 |
-| tau_ctrl_us | us | 0.9188 | 0.9229 | 1.123 | 0.7488 | 0.924 |
-| gain_err_db | dB | 0.07588 | 0.05899 | 0.129 | 0.06793 | 0.113 |
+| gain_pivot_db | dB | 13.53 | 14.15 | 14.36 | 12.52 | 12.68 |
+| vpivot_v | V | 0.6808 | 0.6852 | 0.7005 | 0.6823 | 0.6941 |
+| slope_db_v | dB/V | 50.5 | 49.16 | 49.27 | 52.6 | 51.39 |
+| bow_db_v2 | dB/V2 | -1.852 | -2.589 | 0.668 | -3.551 | 0.6727 |
+| cubic_db_v3 | dB/V3 | 8.279 | 4.878 | 12.77 | 6.173 | 10.42 |
+| ceiling_db | dB | 41.75 | 41.56 | 42.43 | 40.29 | 40.98 |
+| knee_per_db | 1/dB | 10 | 10 | 10 | 1.031 | 10 |
+| intercept_step_db | dB | 0.4905 | 0.4715 | 0.4909 | 0.4942 | 0.5075 |
+| slope_step_pct | % | 1.972 | 2.037 | 1.849 | 2.001 | 1.862 |
+| f1_mhz | MHz | 6.943 | 7.025 | 6.339 | 7.582 | 6.491 |
+| f2_mhz | MHz | 6.943 | 7.025 | 6.339 | 7.582 | 6.491 |
+| vsat_mv | mV | 1498 | 1405 | 1542 | 1410 | 1396 |
+| vocm_v | V | 0.9014 | 0.9049 | 0.8997 | 0.9024 | 0.8977 |
+| tau_ctrl_us | us | 0.6867 | 0.7115 | 0.8211 | 0.5703 | 0.6644 |
+| gain_err_db | dB | 0.07577 | 0.05903 | 0.1296 | 0.06866 | 0.1168 |
 <!-- model: end -->
 
 To use the model, take the card that the model bench writes (build/signoff/emevga/spec/model/CORNER/model_card.spice,

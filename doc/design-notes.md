@@ -37,10 +37,11 @@ and the other blocks from their schematics; each table says which.
 
 PTAT input into a master diode (4 x nfet_01v8 W 1 L 2), unit sinks into PMOS diodes for pb_out and an internal PMOS
 reference, which feeds one PMOS source and one nfet diode for each iptat line (nb_core, nb_cmfb, nb_exp, 2.5 uA each).
-nb_out is mirrored from the pb_out diode itself. vcmref is a divider of nine equal res_high_po units, two between
+pb_out is a unit diode on iptat that the outstage's pb pin receives and does not use. vcmref is a divider of nine equal res_high_po units, two between
 vcmref and vref (k = 2/9).
 
-The lines that set the gain law's slope (pb_exp and nb_dac) are UT/R of res_high_po rather than copies of iptat: two
+The lines that set the gain law's slope (pb_exp and nb_dac) and the outstage's line (nb_out, so that the outstage's
+gm R_L holds) are UT/R of res_high_po rather than copies of iptat: two
 source-degenerated Widlar stages in cascade, 1.25 uA and 2.5 uA, eight fingers against one, with cascodes on vref on
 the degenerated sides. In each stage the resistor carries UT ln(8 I_in / I_out); the second stage takes the first
 one's dependence on R down by its own log, so current times R over UT holds within -1.5 / +2.1 % of tt over the five
@@ -67,7 +68,10 @@ Widlar cascodes, 0.157 V at ss_lowrc.
 Design failures:
 
 - Cascoded line sources did not buy matching (first cut): random error of the unit devices dominates. The
-  cascodes went, nb_out comes from the pb_out diode, and the outstage builds its own ratio.
+  cascodes went, nb_out came from the pb_out diode, and the outstage builds its own ratio: nb_out against pb_out read
+  3.27 % sigma over 30 samples, against the 1 % sigma that the output CM budget gave a mirror. No block uses a ratio
+  between two lines now (nb_out is a copy of the UT/R line since the outstage's gain-spread fix); the mirror that sets
+  the output CM is the outstage's local one (3.57 mV sigma of output CM, 0.56 % of I R_L, outstage section).
 - The first Widlar stages moved the UT/R line 1 % between 1.7 and 1.9 V: the degenerated fingers' drains followed
   vdd, and DIBL at L 1 in weak inversion turned that into current. NMOS cascodes with their gates on vref fixed it
   (+-0.14 %).
@@ -120,23 +124,21 @@ Design failures:
 ## cmfb
 
 Two nfet_01v8_lvt sense pairs (one per output against vcmref) on 1.3 uA tails into pfet_01v8_lvt diodes, 1:4 copies
-compared in an NMOS turn mirror, an NMOS common-source stage with a 20 uA PMOS load driving vcmfb, and a 3.2 pF MIM
-Miller capacitor with a 12 kOhm series resistor. Unchanged in this revision; its load, the core, has twice the PMOS
-source width.
+compared in an NMOS turn mirror, an NMOS common-source stage with a 20 uA PMOS load driving vcmfb, and a 5.3 pF MIM
+Miller capacitor (40 x 66) with a 12 kOhm series resistor.
 
-Loop figures (bench/blocks/cmfb_loop.sp, schematic, Tian probe at vcmfb over five control points):
+Loop figures (bench/blocks/cmfb_loop.sp, schematic, Tian probe at vcmfb over five control points; least margin,
+highest unity-gain frequency, lowest CM pole and the highest ratio of the two over the five points):
 
-| | tt | ss_cold | ss_hot | ff_cold | ff_hot | x19 | x17 | lrc | hrc |
-|---|---|---|---|---|---|---|---|---|---|
-| least phase margin (deg) | 82.8 | 88.0 | 86.2 | 81.1 | 75.5 | 87.5 | 77.3 | 81.9 | 81.7 |
-| unity-gain frequency (MHz) | 2.51 | 2.26 | 2.77 | 1.91 | 2.61 | 2.17 | 2.70 | 1.73 | 3.45 |
-| core CM pole (MHz) | 10.6 | 12.5 | 8.53 | 13.5 | 7.51 | 10.5 | 10.4 | 18.6 | 5.23 |
-| UGF over the CM pole | 0.23 | 0.18 | 0.31 | 0.14 | 0.33 | 0.20 | 0.25 | 0.09 | 0.60 |
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot | lrc | hrc |
+|---|---|---|---|---|---|---|---|
+| least phase margin (deg) | 95.2 | 99.8 | 100.8 | 90.1 | 88.3 | 90.0 | 98.1 |
+| unity-gain frequency (MHz) | 1.60 | 1.44 | 1.84 | 1.18 | 1.67 | 1.06 | 2.47 |
+| core CM pole (MHz) | 10.6 | 12.5 | 8.52 | 13.5 | 7.50 | 18.5 | 5.22 |
+| UGF over the CM pole | 0.15 | 0.11 | 0.21 | 0.09 | 0.22 | 0.06 | 0.44 |
 
-In the macro (cmfb bench, extracted core and cmfb) the margin is 67.7 to 80.4 deg, and on core and cmfb alone
-(coreloop bench, signoff/core.toml) 64.4 to 80.5 deg. At the ff_highrc crossing the unity-gain frequency is 0.60 of
-the CM pole, over the 0.45 rule, with 81.7 deg of margin: listed. The output CM error with +-60 mV a side is under
-0.6 mV (cmfb_swing) and the loop settles 5.7 to 6.8 us after a supply ramp (cmfb_startup).
+The output CM error with +-60 mV a side is under 0.6 mV (cmfb_swing) and the loop settles 6.0 to 7.9 us after a
+supply ramp (cmfb_startup, five corners).
 
 Headroom at balance is 0.18 V or more for every device at the corners and crossings; the least is the sense load,
 0.184 V at ff_hot and 1.7 V (bench/blocks/core_op.sp).
@@ -144,7 +146,14 @@ Headroom at balance is 0.18 V or more for every device at the corners and crossi
 Design failures:
 
 - The first loop oscillated (UGF 18 MHz, -47 deg): high sense gm through a plain mirror, a core CM gain of 7.7 and
-  1.8 pF. The 1:4 copies and 3.2 pF brought it to the figures above.
+  1.8 pF. The 1:4 copies and 3.2 pF brought it to 75.5 to 88 deg.
+- With 3.2 pF the unity-gain frequency was 0.60 of the core CM pole at the ff_highrc crossing (3.45 against
+  5.23 MHz at 1.1 V), over the 0.45 rule, though with 81.7 deg of margin. Above the series resistor's zero the loop
+  gain is flat, so the unity-gain frequency falls slower than 1/C. Attempts (cmfb_loop at the five corners and both
+  crossings): the nulling resistor at 7.7 kOhm gave 0.52 and cost margin (67.3 deg at ff_hot); sense tails of W 0.42
+  instead of 0.5 gave 0.54; the capacitor at 4.5, 5.0 and 5.3 pF gave 0.49, 0.46 and 0.44, and 5.3 pF was kept. Copies
+  of 1:8 gave 0.29 but halve the loop's DC gain and need odd finger rows in the layout. The larger capacitor adds
+  0.3 to 1.1 us to the loop's start-up and 2095 um2 to the cmfb cell.
 - Degenerated sense pairs (split tails) turned tail mismatch into 23 mV sigma of CM error; dropped.
 - A fixed CM error of 6 to 9 mV came from the copies' drains sitting at 1.1 V and 0.55 V; the NMOS gain stage now
   holds the compare node near the turn diode (0.3 to 0.6 mV left).
@@ -152,50 +161,55 @@ Design failures:
 
 ## outstage
 
-Source-degenerated nfet_01v8 pair (W 12 as 2 x 6, L 0.35, 25 uA a side, gm/ID 18.4), one 2.17 kOhm res_high_po unit
-between the sources, ten 21.7 kOhm units a side as loads to vref (I R_L = 0.53 V at tt). The PMOS sources and the NMOS
-tails are both mirrored inside the block from one nb unit, so the output common mode depends only on a local ratio:
-30 mismatch samples give 3.47 mV sigma of output CM. The block does not use its pb pin. Unchanged in this revision.
+Source-degenerated nfet_01v8 pair (W 16 as 2 x 8, L 0.18, 30 uA a side, gm/ID 20 at tt and 17 to 23 over the
+corners), one 2.17 kOhm res_high_po unit between the sources, ten 21.7 kOhm units a side as loads to vref. The block's
+nb unit comes from the bias block's UT/R line (nb_out is a copy of pb_exp), so the pair's gm goes as 1/R of
+res_high_po and gm R_L and gm R_S hold over the resistor corner and temperature; I R_L is 0.64 V at tt and goes as T.
+The PMOS sources and the NMOS tails (twelve units a side) are both mirrored inside the block from that one nb unit, so
+the output common mode depends only on a local ratio. The block does not use its pb pin.
 
-Figures (bench/blocks/outstage_ac.sp, outstage_p1db.sp; 0.5 pF a side, 60 kOhm source a side; schematic):
+Figures (bench/blocks/outstage_ac.sp, outstage_p1db.sp, outstage_startup.sp; 0.5 pF a side, 60 kOhm source a side;
+schematic):
 
-| | tt | ss_cold | ss_hot | ff_cold | ff_hot | x19 | x17 | lrc | hrc |
-|---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 15.07 | 15.20 | 15.79 | 14.11 | 14.70 | 15.37 | 14.58 | 13.67 | 16.07 |
-| -3 dB bandwidth (MHz) | 12.94 | 11.72 | 11.34 | 15.03 | 14.55 | 11.78 | 14.46 | 15.15 | 11.33 |
-| output 1 dB compression (mVpp diff) | 1638 | 1531 | 1849 | 1226 | 1550 | | | | |
-| output CM (V) | 0.9011 | 0.9040 | 0.8989 | 0.9021 | 0.8985 | 0.9031 | 0.8993 | 0.9041 | 0.8942 |
-| power (mW) | 0.111 | 0.085 | 0.123 | 0.100 | 0.143 | 0.099 | 0.124 | 0.085 | 0.143 |
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot | lrc | hrc |
+|---|---|---|---|---|---|---|---|
+| gain (dB) | 15.30 | 15.01 | 15.29 | 14.94 | 15.08 | 14.81 | 15.23 |
+| -3 dB bandwidth (MHz) | 13.85 | 12.87 | 12.39 | 16.21 | 15.70 | 16.34 | 12.46 |
+| output 1 dB compression (mVpp diff) | 1900 | 1790 | 1957 | 1795 | 1784 | 1747 | 1760 |
+| output CM error (mV) | +1.2 | +4.7 | -0.4 | +2.1 | -2.5 | +5.2 | -4.3 |
+| power (mW) | 0.128 | 0.092 | 0.124 | 0.137 | 0.181 | 0.120 | 0.140 |
+| input capacitance (fF a side, 1 MHz) | 39.4 | 37.4 | 37.7 | 40.2 | 40.3 | 37.2 | 40.4 |
+| start-up settling (us) | 5.84 | 6.96 | 5.75 | 5.82 | 4.90 | 6.37 | 5.29 |
 
-Headroom at the peak of a 54 mV differential input (535 to 658 mVpp out), Vds - Vdsat in V
-(bench/blocks/outstage_headroom.sp):
+Over 30 mismatch samples at tt (outstage_ac --samples 30) the output CM has 3.57 mV sigma, the output offset 22.4 mV
+sigma and the gain 0.167 dB sigma. The output CM budget assumed I R_L <= 0.6 V a side so that 2.5 % of systematic and
+1 % sigma of mirror error stay within 21 mV; I R_L is now 0.64 V at tt (0.54 to 0.76 V from -20 to 85 C if it goes as T; not run), and the
+error that bound is for is -4.3 to +5.2 mV over the corners and crossings with 3.57 mV sigma (0.56 % of I R_L),
+within +-25 mV at three sigma.
 
-| device | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|
-| input pair | 0.371 | 0.282 | 0.323 | 0.237 |
-| tail | 0.204 | 0.180 | 0.268 | 0.245 |
-| PMOS source | 0.508 | 0.443 | 0.726 | 0.662 |
-| PMOS mirror unit | 0.900 | 0.870 | 1.126 | 1.096 |
-| NMOS reference diode | 0.379 | 0.194 | 0.388 | 0.225 |
-| nb unit | 0.281 | 0.306 | 0.504 | 0.534 |
-
-Near the block's own compression (250 mV in, 1.5 to 2.0 Vpp out) the pair's margin goes to -0.005, -0.118, +0.008 and
--0.115 V at ss_cold, ss_hot, ff_cold and ff_hot: the pair leaving saturation is what compresses it.
+Headroom, Vds - Vdsat at the peak of a 54 mV differential input (bench/blocks/outstage_headroom.sp), least over the
+five corners and both crossings: input pair 0.252 V (ff_highrc), tail 0.186 V (ss_lowrc), PMOS source 0.463 V, NMOS
+reference diode 0.192 V, nb unit 0.250 V. Near the block's own compression (250 mV in) the pair goes to -0.100 V at
+ff_highrc: the pair leaving saturation is what compresses it.
 
 Design failures:
 
 - Gain short. The first cut gave 13.9 to 14.2 dB: body effect (gmb about 19 % of gm) and the pair's output conductance
   (about -0.6 dB) had not been counted. The pair was narrowed and the resistor units set so that R_L / R_deg = 10.
 - Bandwidth set by the input. A W 24 pair gave 11.9 MHz at tt, limited by the 60 kOhm core output against the pair's
-  input capacitance; W 12 gives 12.9 MHz (37 fF a side at 1 MHz).
+  input capacitance; W 12 gave 12.9 MHz (37 fF a side at 1 MHz).
 - Output CM offset from the tails' drain voltage. Without a drain resistor on the local NMOS reference the output CM sat
   3.4 to 8.6 mV high (tails at 0.30 to 0.40 V, their diode at 0.64 V). 30 kOhm over-corrected (-8.6 mV at ss_hot);
   22 kOhm gives -1.7 to +3.9 mV.
-
-Open: the gain spreads -0.96 / +0.72 dB over the corners (target +-0.5 dB), mostly the resistor corner through the
-light degeneration that I R_L <= 0.6 V allows ((gm + gmb) R_S = 0.59); it also rises about 0.6 dB from -20 to 85 C at a
-fixed process, which enters the law over temperature.
-At the passives-against-transistors crossings the gain reaches 13.67 and 16.07 dB, widening the open spread.
+- Gain spread. Biased from iptat (W 12 L 0.35 pair, ten units, 25 uA) the gain ran 14.11 to 15.79 dB over the corners
+  and 13.67 / 16.07 dB at the crossings, against 15 +-0.5 dB: gm did not follow the resistor corner while R_L did, and
+  the gain rose about 0.6 dB from -20 to 85 C. Three attempts (outstage_ac at the five corners and both crossings):
+  (1) nb_out from the UT/R line, circuit otherwise unchanged: 14.54 to 15.44 dB, 0.04 dB to spare at ss_lowrc; the
+  residue is the resistor corner, since a pair in moderate inversion gains gm more slowly than current. (2) the same
+  with thirteen units a side (32.5 uA) and 4/3 of a unit of degeneration: 14.58 to 15.29 dB, bandwidth 11.12 MHz.
+  (3) the same line with the pair at W 16 L 0.18, nearer weak inversion, and twelve units: 14.81 to 15.30 dB, kept.
+  In the macro (trim bench at tt, ss_hot and ff_cold, extracted core and cmfb) gain_range moved by 0.06 dB or less and
+  the output compression at maximum gain rose from 1191 to 1717 mVpp at ff_cold.
 
 ## expgen
 
@@ -215,26 +229,27 @@ Law at mid codes (bench/blocks/expgen_law.sp, quads as load, schematic; x is the
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot | lrc | hrc |
 |---|---|---|---|---|---|---|---|
-| x at 0.3 / 0.7 / 1.1 V | 0.0041 / 0.046 / 0.47 | 0.0047 / 0.049 / 0.45 | 0.0040 / 0.043 / 0.44 | 0.0038 / 0.048 / 0.51 | 0.0035 / 0.041 / 0.47 | 0.0041 / 0.044 / 0.41 | 0.0040 / 0.046 / 0.53 |
-| Vc - Vr at 0.3 / 1.1 V (mV) | 1.60 / 166 | 1.40 / 125 | 2.09 / 201 | 1.14 / 141 | 1.84 / 215 | 1.22 / 115 | 2.08 / 236 |
-| slope of 20 log x (dB/V) | 51.1 | 49.4 | 50.3 | 52.9 | 52.5 | 49.9 | 52.4 |
-| curvature (dB) | 0.43 | 0.44 | 0.36 | 0.56 | 0.32 | 0.50 | 0.44 |
-| intercept step (dB a code) | 0.486 | 0.469 | 0.480 | 0.492 | 0.499 | 0.453 | 0.517 |
-| slope step (% a code) | 1.95 | 2.02 | 1.92 | 1.98 | 1.85 | 1.97 | 1.93 |
-| expgen / trimdac power (uW) | 82.7 / 18.7 | 61.7 / 13.4 | 83.1 / 18.0 | 84.5 / 20.1 | 112.1 / 26.7 | 73.1 / 17.5 | 95.7 / 20.7 |
+| x at 0.3 / 0.7 / 1.1 V | 0.0041 / 0.046 / 0.47 | 0.0047 / 0.049 / 0.46 | 0.0040 / 0.043 / 0.44 | 0.0038 / 0.047 / 0.51 | 0.0035 / 0.041 / 0.47 | 0.0041 / 0.044 / 0.42 | 0.0040 / 0.045 / 0.53 |
+| Vc - Vr at 0.3 / 1.1 V (mV) | 1.59 / 166 | 1.39 / 125 | 2.07 / 202 | 1.13 / 141 | 1.86 / 214 | 1.21 / 116 | 2.12 / 235 |
+| slope of 20 log x (dB/V) | 51.2 | 49.5 | 50.4 | 53.0 | 52.4 | 50.0 | 52.1 |
+| curvature (dB) | 0.41 | 0.43 | 0.35 | 0.55 | 0.30 | 0.50 | 0.48 |
+| intercept step (dB a code) | 0.485 | 0.468 | 0.479 | 0.491 | 0.498 | 0.452 | 0.516 |
+| slope step (% a code) | 1.95 | 2.02 | 1.92 | 1.97 | 1.85 | 1.97 | 1.93 |
+| expgen / trimdac power (uW) | 82.7 / 18.7 | 61.7 / 13.4 | 83.0 / 18.0 | 84.5 / 20.1 | 112.1 / 26.7 | 73.1 / 17.5 | 95.7 / 20.7 |
 
-In the macro (trim bench, extracted core and cmfb) the untrimmed slope is 51.4 dB/V at tt, 49.9 at ss and 53.1 at
-ff, and 48.2 to 53.8 dB/V over the ten dies, inside the 44.6 to 58.1 dB/V that leaves a code to spare; the codes
-found are 18/7 (tt), 15/9 (ss) and 21/6 (ff), and 13 to 19 / 5 to 11 over the ten dies. The full codes reach
+In the macro (trim bench, extracted core and cmfb, signoff run) the untrimmed slope is 51.9 dB/V at tt, 50.4 at ss
+and 53.6 at ff, and 48.7 to 54.6 dB/V over the ten dies, inside the 44.6 to 58.1 dB/V that leaves a code to spare;
+the codes found are 17/7 (tt), 16/9 (ss) and 20/6 (ff), and 13 to 19 / 5 to 10 over the ten dies. The full codes reach
 -7.9 / +7.2 dB and -15.8 / +13.3 % of slope at tt (bench/blocks/trimdac_codes.sp); the slope codes move the gain
 at the pivot by 0.06 dB or less.
 
 Headroom, Vds - Vdsat in V, least over vctrl 0.3, 0.7 and 1.1 V (bench/blocks/expgen_headroom.sp, schematic):
 every device keeps at least 52 mV at ss_cold, ss_hot, ff_cold and ff_hot. The least are the gain-cell tail at 1.1 V
-(52 mV, ff_hot; 64 mV, ss_hot), the reference side of the exponential pair at 0.3 V (62 mV, ff_hot), the holding
-amplifiers' followers at 0.3 V (66 mV, ss_cold) and their tails (84 mV). At the crossings the least are the
-follower at ss_lowrc (48 mV, listed), the gain-cell tail at ff_hot and 1.7 V (50 mV) and the reference side at
-ff_hot and 1.7 V (70 mV). The room above vc at 1.1 V is 0.34 V at ss_hot and 1.7 V (0.35 V at ff_hot and 1.7 V).
+(52.5 mV, ff_hot; 64.4 mV, ss_hot), the gain cell's slope output at 1.1 V (66.9 mV, ff_hot), the reference side of
+the exponential pair at 0.3 V (68.4 mV, ff_hot), the holding amplifiers' followers at 0.3 V (74.9 mV, ss_cold) and
+their tails (84 mV). At the crossings the least are the gain-cell tail at ff_hot and 1.7 V (51.0 mV), the input
+follower at ss_lowrc (59.0 mV; 48 mV at W 8, under the 50 mV rule, so it went to W 16) and the gain-cell tail at
+ff_highrc (63.9 mV). The room above vc at 1.1 V is 0.34 V at ss_hot and 1.7 V (0.35 V at ff_hot and 1.7 V).
 
 Design failures:
 
@@ -255,13 +270,40 @@ Design failures:
   at -20 C. A gate-driven Widlar (n UT over R) overcorrected the cold end by 2.8 %. Three knobs set the present curve:
   the gain cell's outputs at 2.4 times its input density (moderate inversion bends the curve up at both ends),
   n-diffusion units in the scaling chains (a larger TC lifts the hot end), and the exponential pair's current level.
-  With codes held the slope ends at -0.4 / +1.1 % of its 27 C value at -20 / 85 C at tt, -1.0 / +1.7 % at ss and
-  +0.1 / -0.3 % at ff: the cold end and ff's hot end stay outside the 0 to +3 % budget, listed. gain_range holds
-  (40.13 dB worst, ff_cold, signoff run); with the codes held the ff process reads 40.00 dB at -20 C and
-  1.7 V, a law_over_pvt grid point of the trim bench (listed under slope_drift).
+  In the sign-off run (trim bench, extracted core and cmfb, end-point slope with the codes from 27 C held) the slope
+  ends at -0.73 / -0.38 % of its 27 C value at -20 C and 1.7 / 1.9 V and +1.03 / +1.33 % at 85 C at tt, -0.94 / -0.49
+  and +1.73 / +2.14 % at ss, -0.72 / -0.41 and -0.52 / -0.25 % at ff: every cold end and ff's hot end are outside the
+  0 to +3 % budget, and ff's hot end is short of the +1 % that R17 asks (listed, slope_drift). A two-point macro sweep
+  ((G(1.1) - G(0.3)) / 0.8, mid codes, schematic, tt/ss/ff at 1.8 V, scratch deck) reads -0.40 / +1.13 % (tt),
+  -0.70 / +1.93 % (ss) and -0.13 / -0.42 % (ff) at -20 / 85 C with the W 30 L 6 gain cell, and -0.43 / +1.09,
+  -0.73 / +1.97, -0.13 / -0.83 % with the L 4.5 one, the baseline of three attempts on that sweep:
+  (1) four output fingers instead of five (outputs at 3 times the input density) with the tail fingers at W 32:
+  +0.05 / +0.77, -0.24 / +1.70, +0.32 / -1.16 %; misses at ss cold by 0.24 %, tt hot short of +1 %, ff hot by 2.2 %.
+  (2) the whole gain cell at 1.5 times its density (W 15): -0.12 / +0.27, -0.32 / +1.04, +0.10 / -1.20 %; misses.
+  (3) lvt cascodes on vref under the gain cell's outputs: -0.94 / +1.14, -5.19 / +2.49, -0.14 / -0.87 %, supply
+  -1.36 / +0.40 %; no room at 1.7 V on the ss process. Single runs besides: exponential-pair fingers of W 30 (-0.24 /
+  +0.89, -0.55 / +1.81, +0.08 / -1.09 %) and the gain cell's top resistor at about 105 kOhm (ff only, +0.03 /
+  -1.33 %). Every knob tilts the three processes together, while ss's cold end needs a tilt of about -0.9 % and ff's
+  hot end +1.8 %. What sets ff apart is the gain cell: the log ratio of its outputs over that of its inputs falls 3.6 %
+  from 27 to 85 C at ff and 2.2 % at ss (0.920 / 0.885 / 0.853 at ff, 0.940 / 0.907 / 0.887 at ss at -20 / 27 / 85 C),
+  and neither cascodes nor density close that. The tester's range floor absorbs the fall instead: gain_range holds at
+  40.69 dB or more at the corners, and with the codes held the least range over the law grid is 40.39 dB (tt, -20 C,
+  1.7 V; signoff run). With the earlier floor of 40.3 dB the ss die kept slope code 8 at 40.34 dB and read 39.95 dB at
+  ss_cold: the floor went to 40.45 dB (40.45 x 0.9906 = 40.07 dB).
 - The gain settled 6.5 us after a control step with a gain cell of W 40 L 8 (21 gates on its input nodes); W 30 L 6
   settles in 4.7 / 4.8 us at tt (func bench, extracted core and cmfb) and 3.8 to 5.8 us over the corners; L 4 settled
   faster but cost 2 % of slope at ff_hot.
+  The slow node is the gain cell's input node at its low-current end (gain_in at 1.1 V, gain_sum at 0.3 V, 0.48 uA
+  into eight diode fingers, 21 or 13 gates): 1.1 us at ss_hot, which needs about 4.4 time constants to bring the
+  split within 6 %. At a fixed inversion level that time constant goes as L^2, so the fingers went to W 22.5 L 4.5
+  (same W/L): 3.87 / 4.77 us up / down at ss_hot and 3.27 / 4.22 us at tt (func bench); 2.3 to 4.7 us for the split
+  over the seven block corners (bench/blocks/expgen_step.sp). The shorter fingers lost 0.6 % of slope (1.0 % at
+  ff_hot); the n-diffusion units of the scaling chains went from 41.4 to 42.0 long to give 0.8 % back. W 25 L 5
+  alone left the split at 5.01 us at ff_highrc and ff_hot's slope 0.32 dB/V low; L 5 on the input side only (outputs
+  at W 30 L 6) left 5.00 us at ss_hot and the same slope loss, so the loss is in the input side.
+- The input holding amplifier's follower (nfet_01v8_lvt W 8 L 1, gm/ID 26) kept 48 mV over Vdsat at vctrl 0.3 V at
+  ss_lowrc, under the 50 mV rule; its Vds is set by the gain cell's diode, so only its Vdsat could move. W 16 took it
+  to 54 mV (59 mV with the L 4.5 gain cell), and moved the slope by less than 0.01 dB/V.
 - The gain-cell tail kept 13 to 25 mV over Vdsat at the hot corners and the exponential cascode went 15 mV into
   triode at ss_cold (block bench, first rebuild). The cascode's gate moved to vref + 2/9 (vdd - vref), the gain cell's
   top resistor went from 100 to 120 kOhm, and the replica's cascode became a wide lvt device.
@@ -285,19 +327,69 @@ An additive error of the split (quad offsets, any offset between vc and vr) is t
 floor bench (bench/blocks/expgen_floor.sp: expgen, trimdac, bias and the quads as the core wires them, signal
 injected at the input-pair drains) separates the two sources per die: the quads' offset is what Vc - Vr at 0.3 V
 does not explain of the split, with the split's gain taken at 0.7 V; the generator's additive term is the constant
-of Vc - Vr = A exp(k vctrl) + b through 0.3, 0.5 and 0.7 V. Over 30 seeds at tt, as a share of x at -5 dB at the tt
-ceiling (0.0047): quads 3.8 % sigma (71 uV), generator 1.8 % sigma about a systematic -10 % (the law's bow, which
-the trim centres), together 4.0 % sigma, against the 6 % budget. The same seeds gave 6.2 % with the netlist's earlier
-device order (mismatch draws follow the netlist order); a run of one quad half at the quads' bias gives 0.12 mV sigma
-(30 seeds), 4.4 % for two quads averaged. The ten-die row is met at 0.39 to 0.76 dB (signoff run). At three sigma the floor
-(12 to 19 %) does not fit beside the slope residue in the 1 dB budget: listed.
+of Vc - Vr = A exp(k vctrl) + b through 0.3, 0.5 and 0.7 V. As a share of x at -5 dB at the tt ceiling (0.0047), over
+100 samples at tt (`signoff sim bench/blocks/blocks.toml expgen_floor --schematic --corner tt --samples 100`):
+quads 4.74 % sigma, generator 1.67 % sigma about a systematic -10 % (the law's bow, which the trim centres), together
+5.04 % sigma (-26.0 to -1.3 %), against the 6 % budget; with the generator's earlier gain cell (W 30 L 6) the same
+samples gave 4.98 %. The first 30 samples of an earlier run of the bench gave 4.0 % and another draw order 6.2 %: thirty samples of a 5 % sigma scatter by about
++-1.3 % at two sigma. The ten-die row is met at 0.46 to 0.87 dB (signoff run).
+
+At three sigma the floor (15 %) does not fit beside the slope residue in the 1 dB law budget. With the tester's range
+floor at 40.45 dB a kept slope code leaves up to 0.63 dB at the end points (0.4 V x (40.45 / 0.8 x 1.02 - 50) dB/V),
+which leaves 0.37 dB: a floor of 4.35 % at three sigma, 1.45 % at one. The floor goes as 1 / (L sqrt(I)) of the quads, and L 20
+is the longest binned length. Three attempts, each a variant of the floor bench's load (the quads and the input-pair
+sinks of bench/blocks/expgen_load.inc) run at tt on seeds 1 to 30 with the scratch runner, whose draw order gives
+the present quads 5.21 % (quads 4.72, generator 1.49 %):
+
+1. Quad current doubled (80 sinks on each input-pair drain, 96 uA a quad device): 3.58 % (quads 3.26, generator
+   0.99 %), 10.7 % at three sigma. Misses; the core's current doubles (+0.35 mW) and Vov rises by sqrt 2.
+2. Each quad finger as two L 20 fingers in series (L 40, twice the gate area): 2.12 % (quads 1.79, generator 1.02 %),
+   6.4 % at three sigma. Misses by 2.0 points; the quads' gate capacitance doubles, which halves the input-drain
+   pole (2.5 to 5.7 MHz now) and the bandwidth at +35 dB with it (estimate, not run), and Vov rises by sqrt 2.
+3. Both: 1.48 % (quads 1.26, generator 0.67 %), 4.4 % at three sigma, just over the 4.35 %; and Vov goes from about
+   0.19 to 0.38 V and the steering voltage for a given split doubles with it: the quad on vc keeps 0.136 V over Vdsat
+   at 0.3 V of Vc - Vr at ff_hot now (core headroom table), so it would sit about 0.05 V under Vdsat before the
+   doubled steering; raising vc instead runs into the room above vc at 1.1 V (0.34 V at ss_hot and 1.7 V, R14).
+   Out of reach at 1.7 V in this core; with the doubled current the core would also take 0.7 mW of the 1.5 mW.
+
+The floor stays listed (floor_three_sigma) with its best figure, 5.04 % sigma in the present design.
 
 ## The law over temperature and supply
 
 With codes held (law sweeps of the macro at mid codes, schematic): the gain at 0.7 V moves -0.2 / -0.2 dB at -20 / 85 C
 at tt, -0.45 / -0.60 dB at ss and +0.03 / +0.08 dB at ff; the slope as above; the supply moves the slope -0.23 / +0.19 %
-at 1.7 / 1.9 V. In the sign-off run the law error with codes held is 0.34 to 1.50 dB (law_over_pvt, extracted core
-and cmfb), worst at 85 C and 1.7 V on the ss process.
+at 1.7 / 1.9 V. In the sign-off run the law error with codes held is 0.46 to 1.56 dB (law_over_pvt, extracted core
+and cmfb), worst at 85 C and 1.7 V on the ss process. At ss_hot the held law reads -1.56, -1.13, -0.82, -0.63,
+-0.53, -0.51, -0.50, -0.37, +0.32 dB at 0.3 to 1.1 V: it droops at its low end, and the stretch row db_linear_range
+(50 dB within 1 dB of the line extended past 0.3 and 1.1 V) reads 35 dB there, 46.25 to 51.25 dB elsewhere (listed).
+
+The droop is not a constant current or offset in Vc - Vr (the vc and vr halves agree within 0.3 %), but the law's
+shape, which the floor bench's three-point fit reads as the generator's systematic b (-10 % of x at -5 dB): the
+exponential pair's log slope falls from 27.7 to 26.0 per volt of gate difference between 0.3 and 0.7 V and to 23.6 at
+1.1 V as it nears moderate inversion (about -8 %; halving its density took 1.6 points off, L 2 fingers 0.6), and the
+gain cell's gate difference bows upward by 2.6 % from its outputs' 2.4 times density (about -3 %). Three attempts
+added two nfet_01v8 L 1 fingers on the exponential drains with their gates on the reference side, so that they carry
+a fixed share of I_0 and add a constant that follows I_0 R (expgen block benches at the five corners, trim bench;
+scratch copies of the generator, not kept):
+
+1. Fingers of W 1.25: b went to -1.5 to +3.3 % and the curvature from 0.30 to 0.55 dB to 0.11 to 0.49 dB, but the
+   slope fell 0.73 to 1.17 dB/V, over the 0.3 dB/V allowed; the ss die's range fell under the range floor and took a
+   slope code more: 25 dB at ss_hot.
+2. The same with the scaling chains' upper units lengthened (n-diffusion 42.0 to 42.9, res_high_po 5.67 to 5.79) to
+   give the slope back: slope within 0.24 dB/V, b -1.1 to +3.7 %; with the tester's floor then at 40.3 dB the ss die
+   still took a code more (0.01 to 0.07 dB short at code 8): 25 dB at ss_hot, 60 dB at tt, law error 1.57 dB at
+   ss_hot with the codes held.
+3. Fingers of W 1.0 with the chains at 42.71 / 5.77: b -2.8 to +2.1 %, slope within 0.22 dB/V, headroom 52.4 mV
+   least, settling 4.51 us, buffer_pm 57.9 deg; with a floor of 40.3 dB the ss die kept code 8 at 40.335 dB and read
+   55 dB at ss_hot (60 dB at tt). With the tester's present floor of 40.45 dB, which gain_range needs at ss_cold, the
+   ss die takes code 9 and reads 23.75 dB at ss_hot (law error 1.67 dB with the codes held), 45 dB at ss_cold,
+   57.5 dB at ff_cold and 60 dB at tt (trim bench at those corners).
+
+Why the row stays out of reach: the ss die's range lies near the floor, and one slope code is 2 % of the slope
+(the specification's step), 0.8 dB of range, which tilts the held law by up to 0.4 dB at each end; whether the ss
+die lands just over or just under the floor decides between 55 and 24 dB. The floor cannot come down (gain_range at
+ss_cold), and a finer slope step is not the specification's trim. The present design, without the counter, reads
+35 dB at ss_hot, the better figure under the present floor.
 
 ## Layout of the core and its CMFB
 
@@ -307,9 +399,9 @@ shared diffusion, cascode and cross fingers alternating, the rows forward, rever
 device has its centroid at the array centre; tails and PMOS sources are drain-sharing pairs A B B A; load and
 degeneration units are A B B A with a dummy at each end (tied to vss). NMOS groups and resistors sit in p+ tap rings,
 PMOS in n-wells with n+ rings. Wiring runs met1 stubs to met2 tracks to met3 trunks, with equal track lengths on
-matched nets; every port is labelled on met3. Areas: core 30665 um2, cmfb 5680 um2; extracted wiring 1543 fF and
-562 fF. `signoff run signoff/core.toml`: DRC clean in Magic and KLayout, LVS matched (184 and 50 devices), the
-coreloop row met at 64.4 deg or more, and the planted fault (a cross finger's drain on the same-side output) caught
+matched nets; every port is labelled on met3. Areas: core 30665 um2, cmfb 7775 um2 (5680 um2 with the 3.2 pF
+capacitor); extracted wiring 1543 fF and 672 fF. `signoff run signoff/core.toml`: DRC clean in Magic and KLayout, LVS
+matched (184 and 50 devices), the coreloop row met at 79.4 to 95.6 deg, and the planted fault (a cross finger's drain on the same-side output) caught
 by LVS. The MOS arrays carry no dummy fingers; extraction puts 77 fF between dp and dn and about 260 fF of wiring on
 each core output, which the macro rows now include.
 
@@ -328,7 +420,11 @@ Design failures:
 
 Each block's shortest benches ran once at ss and -20 C at 1.7 V (ss_cold) and 1.9 V, ff and 85 C at 1.7 V, and the
 passives against the transistors (ss_lowrc: ss, 1.7 V, -20 C with the low resistor and capacitor corner; ff_highrc:
-ff, 1.9 V, 85 C with the high one); the last two are corners of bench/blocks/blocks.toml. The tables above carry
-their columns. What the crossings showed: no loop rings and no block stops working; the outstage gain reaches 13.67 /
-16.07 dB (the open spread); the CMFB's unity-gain frequency is 0.60 of the core CM pole at ff_highrc; a holding
-amplifier's follower keeps 48 mV at ss_lowrc. The macro's own rows were not run at the crossings.
+ff, 1.9 V, 85 C with the high one); the last two are corners of bench/blocks/blocks.toml, the supply crossings ran
+with `--at vdd=`. The tables above carry their columns. What the crossings showed: no loop rings and no block stops
+working. Three cases failed a block's rule there and were mended, each kept as a column of its block's table: the
+outstage gain reached 13.67 / 16.07 dB at ss_lowrc / ff_highrc (now 14.81 / 15.23 dB; 15.02 and 15.10 dB at ff_hot
+1.7 V and ss_cold 1.9 V), the CMFB's unity-gain frequency was 0.60 of the core CM pole at ff_highrc (now 0.44; 0.16
+and 0.13 at the supply crossings, with 90.0 and 99.1 deg), and a holding amplifier's follower kept 48 mV at ss_lowrc
+(now 59.0 mV). At ff_hot and 1.7 V the gain-cell tail keeps 51.0 mV and the control step settles in 3.03 / 3.64 us.
+The macro's own rows were not run at the crossings.

@@ -13,11 +13,11 @@ the limit is law_after_trim (1 dB) at tt and law_over_pvt (2.5 dB) at the other 
 
 | corner | codes ci / cs | untrimmed error (dB) at V | untrimmed range (dB) | trimmed error (dB) at V | limit (dB) | trimmed range (dB) | result |
 |---|---|---|---|---|---|---|---|
-| tt | 18 / 7 | 1.60 at 0.30 | 41.34 | 0.31 at 0.58 | 1.0 | 40.48 | met |
-| ss_cold | 15 / 9 | 0.38 at 1.10 | 39.83 | 1.10 at 0.30 | 2.5 | 40.66 | met |
-| ss_hot | 15 / 9 | 0.52 at 0.30 | 40.97 | 1.42 at 0.30 | 2.5 | 41.79 | met |
-| ff_cold | 21 / 5 | 4.23 at 0.30 | 42.70 | 0.43 at 0.30 | 2.5 | 40.05 | met |
-| ff_hot | 21 / 5 | 3.57 at 0.30 | 42.56 | 0.40 at 0.46 | 2.5 | 40.04 | met |
+| tt | 17 / 7 | 1.43 at 0.30 | 41.41 | 0.52 at 0.30 | 1.0 | 40.55 | met |
+| ss_cold | 16 / 9 | 0.56 at 1.10 | 39.89 | 0.87 at 0.30 | 2.5 | 40.73 | met |
+| ss_hot | 16 / 9 | 1.08 at 0.30 | 41.05 | 1.49 at 0.30 | 2.5 | 41.87 | met |
+| ff_cold | 20 / 6 | 3.45 at 0.30 | 42.77 | 0.59 at 0.30 | 2.5 | 41.00 | met |
+| ff_hot | 20 / 6 | 3.10 at 0.30 | 42.45 | 0.52 at 1.10 | 2.5 | 40.77 | met |
 
 ## Gain settling after a control step, mid codes
 
@@ -28,10 +28,10 @@ The transistors' figures are those of the func bench in the same sign-off run.
 
 | corner | tau_ctrl (us) | model up / down (us) | transistors up / down (us) | aim (us) |
 |---|---|---|---|---|
-| tt | 0.919 | 4.26 / 4.28 | 4.67 / 4.84 | 5 |
-| ss_cold | 0.923 | 4.23 / 4.27 | 4.41 / 4.93 | 5 |
-| ss_hot | 1.123 | 5.23 / 5.23 | 5.76 / 5.78 | 5 |
-| ff_cold | 0.749 | 3.39 / 3.47 | 3.76 / 4.26 | 5 |
-| ff_hot | 0.924 | 4.31 / 4.31 | 4.80 / 4.79 | 5 |
+| tt | 0.687 | 3.25 / 3.27 | 3.27 / 4.21 | 5 |
+| ss_cold | 0.712 | 3.28 / 3.31 | 3.28 / 4.37 | 5 |
+| ss_hot | 0.821 | 3.82 / 3.82 | 3.87 / 4.77 | 5 |
+| ff_cold | 0.570 | 2.74 / 2.77 | 2.73 / 3.75 | 5 |
+| ff_hot | 0.664 | 3.22 / 3.22 | 3.28 / 3.83 | 5 |
 
 Corners missed or not run: none.
