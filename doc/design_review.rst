@@ -43,7 +43,7 @@ and the other blocks simulated from their schematics, unless a block bench or py
    * - R5. The slope trim aimed exactly at the range floor.
      - Medium
      - The tester measures again and raises the slope code until the range is 40.45 dB or more (40.3 dB until the
-       held-code slope at -20 C and 1.7 V was seen to fall 0.95 %: gain_range read 39.95 dB at ss_cold).
+       held-code slope at -20 C and 1.7 V was seen to fall 0.94 %: gain_range read 39.95 dB at ss_cold).
      - pytest (slope cases); gain_range
      - tests pass; 40.69 to 41.88 dB (met). Slope with codes held: -0.94 to +2.14 % of its 27 C value against
        the 0 to +3 % budget, listed (slope_drift)

@@ -92,7 +92,7 @@ xamp_in_sense3 amp_in_out vground_in amp_in_tail vss sky130_fd_pr__nfet_01v8_lvt
 xamp_in_sense4 amp_in_out vground_in amp_in_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xamp_in_load amp_in_mirror amp_in_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.26 uA/um, gm/ID 13, L 2: build/gmid/pfet_01v8.csv
 xamp_in_loadout amp_in_out amp_in_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfollow_in gain_in amp_in_gate vground_in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower, gm/ID 28 to 30 at ss_lowrc, L 1: build/gmid/nfet_01v8_lvt.csv; W 16, not 8: Vdsat 6 mV lower, 54 mV over it at vctrl 0.3 V and ss_lowrc (expgen_headroom)
+xfollow_in gain_in amp_in_gate vground_in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower, gm/ID 28 to 30 at ss_lowrc, L 1: build/gmid/nfet_01v8_lvt.csv; W 16, not 8: Vdsat 6 mV lower, 59 mV over it at vctrl 0.3 V and ss_lowrc (expgen_headroom)
 xamp_in_comp amp_in_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: dominant pole
 
 * HOLDING AMPLIFIER AT VGROUND_SUM
@@ -118,7 +118,7 @@ xamp_sum_comp amp_sum_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: d
 * against eight input ones run the outputs at 2.4 times the input density;
 * the moderate inversion this sets bends the slope's temperature curve up at both ends, against the
 * exponential pair's slope factor, which rises when cold (runs at -20, 27 and 85 C)
-xgain_top vdd gain_top vss sky130_fd_pr__res_high_po w=0.5 l=179 $ 120 kOhm: 0.3 V for the tail source, 0.065 V left for the followers at ss_cold
+xgain_top vdd gain_top vss sky130_fd_pr__res_high_po w=0.5 l=179 $ 120 kOhm: 0.3 V for the tail source, 0.075 V left for the followers at ss_cold
 xgain_input1 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 0.1 uA/finger at balance, weak inversion
 xgain_input2 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
 xgain_input3 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58

@@ -86,7 +86,8 @@ xtailn12 sn ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24
 * 30 uA a side, W 16 in two fingers at L 0.18: gm/ID 20 at tt, 17 to 23 over the corners
 * (outstage_headroom). Nearer weak inversion than W 12 L 0.35 (gm/ID 18), so gm follows the
 * UT/R current more closely: on the UT/R line the gain spread over the corners and crossings
-* fell from 0.90 dB (W 12 L 0.35) to 0.49 dB. Gate area 2.9 um2 a side keeps the input at 37 to 40 fF a side at 1 MHz.
+* fell from 0.90 dB (W 12 L 0.35) to 0.49 dB. Gate area 2.9 um2 a side keeps the input at
+* 37 to 40 fF a side at 1 MHz.
 xinp1 outn inp sp vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinp2 outn inp sp vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinn1 outp inn sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58

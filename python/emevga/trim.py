@@ -34,8 +34,8 @@ PIVOT = 0.7
 
 CI_MID, CI_MAX, CI_STEP_DB = 16, 31, 0.5
 CS_MID, CS_MAX, CS_STEP = 8, 15, 0.02
-# The range floor covers the slope's fall at -20 C and 1.7 V with the codes held (up to -0.95 %
-# at the corners, sign-off trim bench): 40.45 dB x 0.9905 = 40.07 dB against the 40 dB row.
+# The range floor covers the slope's fall at -20 C and 1.7 V with the codes held (up to -0.94 %
+# at the corners, sign-off trim bench): 40.45 dB x 0.9906 = 40.07 dB against the 40 dB row.
 RANGE_FLOOR_DB = 40.45
 LAW_LIMIT_DB = 1.0
 MAX_ROUNDS = 6

@@ -70,7 +70,7 @@ trim bench runs on the transistors through one ngspice session a die) works at 2
 
 1. at mid codes (16 / 8) measure the gain at 0.3 and 1.1 V; the slope is their difference over 0.8 V;
 2. set the slope code that brings the slope to 50 dB/V, measure both ends again, and raise the code while the range
-   is under 40.45 dB (the range the held codes need at -20 C and 1.7 V, where the slope falls up to 0.95 %);
+   is under 40.45 dB (the range the held codes need at -20 C and 1.7 V, where the slope falls up to 0.94 %);
 3. measure the law at 0.3 to 1.1 V in 0.1 V steps and set the intercept code that centres its largest and smallest
    errors;
 4. repeat 2 and 3 at the new codes until a pair of codes repeats; keep the pair of least law error among those whose
