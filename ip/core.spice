@@ -83,6 +83,9 @@ xtailn37 srcn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xtailn38 srcn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailn39 srcn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailn40 srcn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummies at the row ends, off
+xdumt1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdumt2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DEGENERATION
 * 250 Ohm a side between the sources, two 500 Ohm units in parallel each, to the common point degmid
@@ -126,6 +129,9 @@ xinn13 dn inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=2
 xinn14 dn inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xinn15 dn inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xinn16 dn inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* dummies at the row ends, off, a diffusion each
+xdumi1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdumi2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * STEERING QUADS
 * 48 uA a device at balance in 8 fingers of W 24.5 L 20, Vov about 0.19 V: in saturation the signal
@@ -165,6 +171,15 @@ xcrsn5 outn vr dn vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 
 xcrsn6 outn vr dn vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
 xcrsn7 outn vr dn vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
 xcrsn8 outn vr dn vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
+* dummies at the row ends, off, sharing the end drain: two rows end on outp, two on outn
+xdumqp1 outp vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xdumqp2 outp vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xdumqp3 outp vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xdumqp4 outp vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xdumqn1 outn vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xdumqn2 outn vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xdumqn3 outn vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
+xdumqn4 outn vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24.5 l=20 ad=7.105 as=7.105 pd=49.58 ps=49.58
 
 * LOADS
 * R_L 17 kOhm a side in two series units
@@ -208,5 +223,8 @@ xsrcn13 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xsrcn14 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsrcn15 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsrcn16 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummies at the row ends, off
+xdums1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdums2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends core

@@ -21,7 +21,7 @@ xpmirror1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd
 xpmirror2 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xpmirror3 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xpmirror4 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xvdsmatch ngate ndrain vss sky130_fd_pr__res_high_po w=1 l=67
+xvdsmatch ngate ndrain vss sky130_fd_pr__res_high_po w=1.41 l=94.95 $ 22 kOhm
 xndiode1 ndrain ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xndiode2 ndrain ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xndiode3 ndrain ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -95,32 +95,35 @@ xinn2 outp inn sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.5
 
 * DEGENERATION
 * one load unit between the sources: R_S = 1.09 kOhm a half, (gm + gmb) R_S = 0.75 at tt
-xdegen sp sn vss sky130_fd_pr__res_high_po w=1 l=5.5
+* unit W 1.41 (a kit width), L 8.2: 2.17 kOhm at tt, within 0.2 % of the former W 1 L 5.5
+* over the resistor corners and -20 to 85 C; L does not scale as W, since the contact head
+* (about 345 Ohm per um of width, no TC) stays fixed
+xdegen sp sn vss sky130_fd_pr__res_high_po w=1.41 l=8.2
 
 * LOADS
 * ten units a side, 21.7 kOhm returned to vref: I R_L = 0.64 V at tt (it goes as T on the UT/R
 * line), over the 0.6 V that the output CM budget assumed; the CM error that bound is for stays
 * at -4.3 to +5.2 mV over the corners and crossings and 3.6 mV sigma (outstage_ac); pole with 0.5 pF
 * near 14 MHz
-xloadp1 outp loadp1 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp2 loadp1 loadp2 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp3 loadp2 loadp3 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp4 loadp3 loadp4 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp5 loadp4 loadp5 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp6 loadp5 loadp6 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp7 loadp6 loadp7 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp8 loadp7 loadp8 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp9 loadp8 loadp9 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadp10 loadp9 vref vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn1 outn loadn1 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn2 loadn1 loadn2 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn3 loadn2 loadn3 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn4 loadn3 loadn4 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn5 loadn4 loadn5 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn6 loadn5 loadn6 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn7 loadn6 loadn7 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn8 loadn7 loadn8 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn9 loadn8 loadn9 vss sky130_fd_pr__res_high_po w=1 l=5.5
-xloadn10 loadn9 vref vss sky130_fd_pr__res_high_po w=1 l=5.5
+xloadp1 outp loadp1 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp2 loadp1 loadp2 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp3 loadp2 loadp3 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp4 loadp3 loadp4 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp5 loadp4 loadp5 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp6 loadp5 loadp6 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp7 loadp6 loadp7 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp8 loadp7 loadp8 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp9 loadp8 loadp9 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadp10 loadp9 vref vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn1 outn loadn1 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn2 loadn1 loadn2 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn3 loadn2 loadn3 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn4 loadn3 loadn4 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn5 loadn4 loadn5 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn6 loadn5 loadn6 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn7 loadn6 loadn7 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn8 loadn7 loadn8 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn9 loadn8 loadn9 vss sky130_fd_pr__res_high_po w=1.41 l=8.2
+xloadn10 loadn9 vref vss sky130_fd_pr__res_high_po w=1.41 l=8.2
 
 .ends outstage

@@ -335,3 +335,133 @@ def test_cmfb_bench_reads_one_loop(tmp_path, capsys):
     assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert result["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.02)
     assert result["loop_dc_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def rising_gain(tau, start, stop, reference=35.0, low=-5.0, frequency=1e6):
+    """A 1 mVpp tone through a gain (dB) held at `low` until `start`, then
+    rising exponentially in dB to `reference`; 5 ns grid to `stop`."""
+    time = np.arange(int(round(stop / 5e-9)) + 1) * 5e-9
+    gain = np.full_like(time, low)
+    after = time >= start
+    gain[after] = reference + (low - reference) * np.exp(-(time[after] - start) / tau)
+    vin = 0.5e-3 * np.sin(2 * math.pi * frequency * time)
+    return time, vin, vin * 10 ** (gain / 20)
+
+
+@pytest.mark.parametrize("low", [-5.0, 75.0])
+def test_gain_settle_to_a_reference(low):
+    time, vin, vout = rising_gain(1.5e-6, 5e-6, 40e-6, low=low)
+    settle = measure.gain_settle_to(time, vin, vout, 1e6, 5e-6, 35.0)
+    assert settle == pytest.approx(within_half_db(1.5e-6), rel=0.05)
+    # a reference 1 dB off is never reached: the record's length after the start, less half a period
+    assert measure.gain_settle_to(time, vin, vout, 1e6, 5e-6, 36.0) == pytest.approx(34.5e-6, abs=0.01e-6)
+    # counted from the later start
+    time, vin, vout = rising_gain(1.5e-6, 15e-6, 50e-6, low=low)
+    assert measure.gain_settle_to(time, vin, vout, 1e6, 15e-6, 35.0) == pytest.approx(settle, rel=0.01)
+
+
+def test_gain_settle_to_rejects_bad_records():
+    time, vin, vout = rising_gain(1e-6, 5e-6, 40e-6)
+    with pytest.raises(MeasureError):
+        measure.gain_settle_to(time, vin, vout[:-1], 1e6, 5e-6, 35.0)
+    with pytest.raises(MeasureError):
+        measure.gain_settle_to(time, vin, vout, 1e6, 5e-6, math.nan)
+    with pytest.raises(MeasureError):
+        measure.gain_settle_to(time, np.zeros_like(vin), vout, 1e6, 5e-6, 35.0)
+    coarse = slice(None, None, 100)
+    with pytest.raises(MeasureError):
+        measure.gain_settle_to(time[coarse], vin[coarse], vout[coarse], 1e6, 5e-6, 35.0)
+
+
+def test_level_settle_of_a_first_order_rise():
+    time = np.arange(8001) * 5e-9
+    value = np.where(time >= 5e-6, 1.6e-3 * (1 - np.exp(-(time - 5e-6) / 1e-6)), -0.2e-3)
+    # within 0.5 dB when 1 - exp(-t / tau) >= 10^(-0.5 / 20)
+    expected = -1e-6 * math.log(1 - 10 ** (-0.5 / 20))
+    assert measure.level_settle(time, value, 5e-6, 1.6e-3) == pytest.approx(expected, abs=0.01e-6)
+    assert measure.level_settle(time, -value, 5e-6, -1.6e-3) == pytest.approx(expected, abs=0.01e-6)
+    # the other sign, or twice the value, never settles
+    assert measure.level_settle(time, value, 5e-6, -1.6e-3) == pytest.approx(35e-6)
+    assert measure.level_settle(time, 2 * value, 5e-6, 1.6e-3) == pytest.approx(35e-6)
+    with pytest.raises(MeasureError):
+        measure.level_settle(time, value, 5e-6, 0.0)
+    with pytest.raises(MeasureError):
+        measure.level_settle(time, value[:-1], 5e-6, 1.6e-3)
+
+
+def write_startup_run(path, start, stop, cm_settle, gain_tau, vcvr_tau, gain_db=35.0, vcvr=1.6e-3):
+    """One run of startup.sp: output CM out of its band until start + cm_settle,
+    the gain and Vc - Vr rising from start with time constants gain_tau and vcvr_tau."""
+    time, vin, vout = rising_gain(gain_tau, start, stop, reference=gain_db)
+    vocm = np.where(time >= start + cm_settle, 0.9, 0.5)
+    rise = np.where(time >= start, 1 - np.exp(-np.maximum(time - start, 0) / vcvr_tau), -0.1)
+    write_wrdata(path, {
+        "time": time, "v(inp)": 0.9 + vin / 2, "v(inn)": 0.9 - vin / 2,
+        "v(outp)": vocm + vout / 2, "v(outn)": vocm - vout / 2,
+        "v(xdut.xmacro.coutp)": np.full_like(time, 1.1), "v(xdut.xmacro.coutn)": np.full_like(time, 1.1),
+        "v(xdut.xmacro.vcmref)": np.full_like(time, 1.1),
+        "v(xdut.xmacro.vc)": 1.0 + vcvr * rise, "v(xdut.xmacro.vr)": np.full_like(time, 1.0)})
+
+
+def write_startup(folder, normal, late, gain_db=35.0, vcvr=1.6e-3):
+    """normal and late: (CM settling, gain and Vc - Vr time constants) of each run."""
+    gain = 10 ** (gain_db / 20)
+    write_wrdata(folder / "startup_ac.dat", {"frequency": [1e6], "vin_re": [0.6], "vin_im": [0.8],
+                                             "vout_re": [0.8 * gain], "vout_im": [-0.6 * gain]})
+    write_wrdata(folder / "startup_op.dat", {"v-sweep": [0.0], "vcvr": [vcvr]})
+    write_startup_run(folder / "startup.dat", 5e-6, 40e-6, *normal, gain_db=gain_db, vcvr=vcvr)
+    write_startup_run(folder / "startup_late.dat", 15e-6, 50e-6, *late, gain_db=gain_db, vcvr=vcvr)
+
+
+VCVR_HALF_DB = -math.log(1 - 10 ** (-0.5 / 20))
+
+
+@pytest.mark.parametrize("normal, late", [((4e-6, 1.5e-6, 1e-6), (2e-6, 0.6e-6, 0.5e-6)),
+                                          ((2e-6, 0.6e-6, 0.5e-6), (4e-6, 1.5e-6, 1e-6))])
+def test_startup_bench_reads_both_runs_and_the_worse(tmp_path, capsys, normal, late):
+    write_startup(tmp_path, normal, late)
+    assert bench.main(["startup", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["gain_ref_db"] == pytest.approx(35.0, abs=1e-6)
+    assert result["vcvr_ref_mv"] == pytest.approx(1.6, abs=1e-9)
+    for name, (cm, gain_tau, vcvr_tau) in (("normal", normal), ("late", late)):
+        # each run counts from the end of its last ramp: 5 us normal, 15 us late
+        assert result[f"settle_{name}_us"] == pytest.approx(cm * 1e6, abs=0.01)
+        assert result[f"gain_settle_{name}_us"] == pytest.approx(within_half_db(gain_tau * 1e6), rel=0.05)
+        assert result[f"vcvr_settle_{name}_us"] == pytest.approx(VCVR_HALF_DB * vcvr_tau * 1e6, abs=0.01)
+        assert result[f"gain_end_{name}_db"] == pytest.approx(35.0, abs=0.01)
+        assert result[f"vocm_end_{name}_v"] == pytest.approx(0.9)
+    assert result["settle_us"] == pytest.approx(4.0, abs=0.01)
+    assert result["gain_settle_us"] == pytest.approx(within_half_db(1.5), rel=0.05)
+
+
+def test_startup_bench_holds_the_gain_to_the_operating_point(tmp_path, capsys):
+    # both runs settle 1 dB under the operating point's gain: never within 0.5 dB
+    write_startup(tmp_path, (2e-6, 0.6e-6, 0.5e-6), (2e-6, 0.6e-6, 0.5e-6), gain_db=34.0)
+    gain = 10 ** (35.0 / 20)
+    write_wrdata(tmp_path / "startup_ac.dat", {"frequency": [1e6], "vin_re": [1.0], "vin_im": [0.0],
+                                               "vout_re": [gain], "vout_im": [0.0]})
+    assert bench.main(["startup", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["gain_settle_normal_us"] == pytest.approx(34.5, abs=0.01)
+    assert result["gain_settle_late_us"] == pytest.approx(34.5, abs=0.01)
+    assert result["gain_end_normal_db"] == pytest.approx(34.0, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["no_late", "garbled", "short_late", "ac_frequency", "no_op"])
+def test_startup_bench_fails_on_a_missing_garbled_or_short_run(tmp_path, capsys, damage):
+    write_startup(tmp_path, (2e-6, 0.6e-6, 0.5e-6), (2e-6, 0.6e-6, 0.5e-6))
+    if damage == "no_late":
+        (tmp_path / "startup_late.dat").unlink()
+    elif damage == "garbled":
+        shutil.copy(CASES / "startup_garbled.dat", tmp_path / "startup.dat")
+    elif damage == "short_late":
+        # ends at 30 us: settled by then, but short of the record's 50 us
+        write_startup_run(tmp_path / "startup_late.dat", 15e-6, 30e-6, 2e-6, 0.6e-6, 0.5e-6)
+    elif damage == "ac_frequency":
+        write_wrdata(tmp_path / "startup_ac.dat", {"frequency": [100e3], "vin_re": [1.0], "vin_im": [0.0],
+                                                   "vout_re": [56.0], "vout_im": [0.0]})
+    else:
+        (tmp_path / "startup_op.dat").unlink()
+    assert bench.main(["startup", str(tmp_path)]) == 1
+    assert figures(capsys) == {}

@@ -32,10 +32,13 @@ SETTLE_END = 60e-6
 # buffer.sp: the control generator's loops, each broken once
 BUFFER_LOOPS = ["amp_in", "amp_sum", "reference", "level"]
 
-# startup.sp: end of the supply ramp; output CM band and core CM tolerance
-RAMP_END = 5e-6
+# startup.sp: output CM band and core CM tolerance; the tone and the gain's tolerance
 VOCM_BAND = (0.85, 0.95)
 CORE_CM_TOLERANCE = 0.05
+STARTUP_TONE_HZ = 1e6
+STARTUP_GAIN_DB = 0.5
+# its two runs: file, end of the last ramp (supply; PTAT 10 us late), end of the record (s)
+STARTUP_CASES = [("normal", "startup.dat", 5e-6, 40e-6), ("late", "startup_late.dat", 15e-6, 50e-6)]
 
 
 def fmt(value):
@@ -92,16 +95,66 @@ def p1db(directory):
     print(f"op1db_mvpp = {fmt(2 * out_1db * 1e3)}")
 
 
-def startup(directory):
-    names = ["time", "v(outp)", "v(outn)", "v(xdut.xmacro.coutp)", "v(xdut.xmacro.coutn)", "v(xdut.xmacro.vcmref)"]
-    data = measure.read_wrdata(directory / "startup.dat", names)
+def startup_reference(directory):
+    """Gain at the tone (dB) and Vc - Vr (V) at the operating point with the supply up."""
+    ac = measure.read_wrdata(directory / "startup_ac.dat", ["frequency", "vin_re", "vin_im", "vout_re", "vout_im"])
+    if ac["frequency"].size != 1 or abs(ac["frequency"][0] / STARTUP_TONE_HZ - 1) > 1e-6:
+        raise MeasureError(f"startup_ac.dat: expected one point at {STARTUP_TONE_HZ:g} Hz")
+    vin = abs(complex(ac["vin_re"][0], ac["vin_im"][0]))
+    vout = abs(complex(ac["vout_re"][0], ac["vout_im"][0]))
+    if vin <= 0 or vout <= 0:
+        raise MeasureError("startup_ac.dat: no signal")
+    vcvr = measure.read_wrdata(directory / "startup_op.dat", ["vcvr"])["vcvr"]
+    if vcvr.size != 1:
+        raise MeasureError("startup_op.dat: expected one operating point")
+    return 20 * math.log10(vout / vin), float(vcvr[0])
+
+
+def startup_case(path, start, end, gain_ref_db, vcvr_ref):
+    """Settling times (s) of one run, from `start`: output and core CM, gain at the tone, Vc - Vr;
+    the gain over the record's last 2 us (dB) and the output CM at its end (V)."""
+    names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.xmacro.coutp)", "v(xdut.xmacro.coutn)",
+             "v(xdut.xmacro.vcmref)", "v(xdut.xmacro.vc)", "v(xdut.xmacro.vr)"]
+    data = measure.read_wrdata(path, names)
+    time = data["time"]
+    if time[-1] < end - 1e-9:
+        raise MeasureError(f"{path.name}: record ends at {time[-1]:g} s, before {end:g} s")
     vocm = (data["v(outp)"] + data["v(outn)"]) / 2
     core_cm = (data["v(xdut.xmacro.coutp)"] + data["v(xdut.xmacro.coutn)"]) / 2
     good = (vocm >= VOCM_BAND[0]) & (vocm <= VOCM_BAND[1])
     good &= np.abs(core_cm - data["v(xdut.xmacro.vcmref)"]) <= CORE_CM_TOLERANCE
-    settle = measure.settle_time(data["time"], good, RAMP_END)
-    print(f"settle_us = {fmt(settle * 1e6)}")
-    print(f"vocm_end_v = {fmt(vocm[-1])}")
+    vin = data["v(inp)"] - data["v(inn)"]
+    vout = data["v(outp)"] - data["v(outn)"]
+    amp_in, _, _ = measure.tone(time, vin, STARTUP_TONE_HZ, end - 2e-6, end)
+    amp_out, _, _ = measure.tone(time, vout, STARTUP_TONE_HZ, end - 2e-6, end)
+    if amp_in <= 0 or amp_out <= 0:
+        raise MeasureError(f"{path.name}: no tone at the end")
+    return {
+        "settle": measure.settle_time(time, good, start),
+        "gain_settle": measure.gain_settle_to(time, vin, vout, STARTUP_TONE_HZ, start, gain_ref_db, STARTUP_GAIN_DB),
+        "vcvr_settle": measure.level_settle(time, data["v(xdut.xmacro.vc)"] - data["v(xdut.xmacro.vr)"], start,
+                                            vcvr_ref, STARTUP_GAIN_DB),
+        "gain_end": 20 * math.log10(amp_out / amp_in),
+        "vocm_end": float(vocm[-1]),
+    }
+
+
+def startup(directory):
+    """The normal run counts from the end of the supply ramp, the late-PTAT run from the end of the PTAT ramp;
+    settle_us and gain_settle_us are the worse of the two."""
+    gain_ref_db, vcvr_ref = startup_reference(directory)
+    cases = {name: startup_case(directory / file, start, end, gain_ref_db, vcvr_ref)
+             for name, file, start, end in STARTUP_CASES}
+    print(f"gain_ref_db = {fmt(gain_ref_db)}")
+    print(f"vcvr_ref_mv = {fmt(vcvr_ref * 1e3)}")
+    for name, case in cases.items():
+        print(f"settle_{name}_us = {fmt(case['settle'] * 1e6)}")
+        print(f"gain_settle_{name}_us = {fmt(case['gain_settle'] * 1e6)}")
+        print(f"vcvr_settle_{name}_us = {fmt(case['vcvr_settle'] * 1e6)}")
+        print(f"gain_end_{name}_db = {fmt(case['gain_end'])}")
+        print(f"vocm_end_{name}_v = {fmt(case['vocm_end'])}")
+    print(f"settle_us = {fmt(max(case['settle'] for case in cases.values()) * 1e6)}")
+    print(f"gain_settle_us = {fmt(max(case['gain_settle'] for case in cases.values()) * 1e6)}")
 
 
 def tian(directory, name):

@@ -242,3 +242,42 @@ def phase_margin(frequency, gain):
     phase = np.unwrap(np.angle(t))
     phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     return ugf, 180.0 + math.degrees(phase_at)
+
+
+def gain_settle_to(time, vin, vout, frequency, start, reference_db, tolerance_db=0.5):
+    """Time from `start` until the gain vout/vin at the tone, measured over
+    sliding one-period windows as in gain_settle(), enters and stays within
+    tolerance_db of reference_db to the end of the record; the record's length
+    after `start` if it never does."""
+    time = finite(time, "time")
+    vin = finite(vin, "input")
+    vout = finite(vout, "output")
+    reference_db = float(finite([reference_db], "reference gain")[0])
+    if not time.size == vin.size == vout.size:
+        raise MeasureError("time, input and output differ in length")
+    centres, track_in = tone_track(time, vin, frequency, start, time[-1] - 0.5 / frequency)
+    _, track_out = tone_track(time, vout, frequency, start, time[-1] - 0.5 / frequency)
+    if np.any(track_in <= 0):
+        raise MeasureError(f"no input tone after {start:g} s")
+    with np.errstate(divide="ignore"):
+        gain_db = 20 * np.log10(track_out / track_in)
+    good = np.abs(gain_db - reference_db) <= tolerance_db
+    return settle_time(centres, good, start)
+
+
+def level_settle(time, value, start, reference, tolerance_db=0.5):
+    """Time from `start` until value(time) enters and stays within
+    tolerance_db (20 log10 of the ratio) of `reference`; a sample of the other
+    sign, or zero, is outside. The record's length after `start` if never."""
+    time = finite(time, "time")
+    value = finite(value, "value")
+    reference = float(finite([reference], "reference")[0])
+    if value.size != time.size:
+        raise MeasureError("time and value differ in length")
+    if reference == 0:
+        raise MeasureError("reference is zero")
+    ratio = value / reference
+    good = np.zeros(ratio.shape, dtype=bool)
+    positive = ratio > 0
+    good[positive] = np.abs(20 * np.log10(ratio[positive])) <= tolerance_db
+    return settle_time(time, good, start)
