@@ -3,14 +3,16 @@
 //
 // Signal path, differential, input to output:
 //   vd   = V(inp, inn) + vos                                   input-referred offset
+//   vi   = vin_sat tanh(vd / vin_sat)                          input stage compression
 //   g    = 10^(G(vctl) / 20)                                   the gain law, below
-//   p1   : dp1/dt = 2 pi f1 (g vd - p1)                        dominant pole
+//   p1   : dp1/dt = 2 pi f1 (g vi - p1)                        dominant pole
 //   p2   : dp2/dt = 2 pi f2 (p1 - p2)                          second pole
 //   vo   = vsat tanh(p2 / vsat)                                output compression
 //   outp = vocm + vo / 2,  outn = vocm - vo / 2                through rout each
 //
 // Gain law in dB, with the trim codes ci (0..31) and cs (0..15):
-//   u    = (vctl - vpivot) (1 + slope_step (cs - 8))           the slope code scales the exponent about the pivot
+//   u    = (vctl - vpivot) (1 + slope_step (cs - 8)            the slope code scales the exponent about the pivot,
+//          + slope_icpt_step (ci - 16))                        and the intercept code a little too
 //   L    = gain_pivot_db + intercept_step_db (ci - 16)
 //          + slope_db_v u + bow_db_v2 u^2 + cubic_db_v3 u^3    the generator's exponent and its curvature
 //   lower soft end: power sum with the steering floor          Lf = 10 log10(10^(L/10) + 10^(floor_db/10))
@@ -43,11 +45,13 @@ module emevga(inp, inn, outp, outn, vctrl, iptat, vref,
   parameter real floor_db = -200.0;                           // steering floor: the lower soft end (a mismatch figure)
   parameter real intercept_step_db = 0.5;                     // gain step of one intercept code
   parameter real slope_step = 0.02;                           // slope step of one slope code, a fraction of the slope
+  parameter real slope_icpt_step = -5e-4;                     // slope step of one intercept code, a fraction of the slope
   // dynamics and large signal
   parameter real f1 = 4e6 from (0:inf);                       // dominant pole (Hz)
   parameter real f2 = 20e6 from (0:inf);                      // second pole (Hz)
   parameter real tau_ctrl = 1e-6 from (0:inf);                // control path lag (s)
   parameter real vsat = 0.6 from (0:inf);                     // tanh limit of the differential output (V peak)
+  parameter real vin_sat = 0.32 from (0:inf);                 // tanh limit of the differential input (V peak)
   // ports
   parameter real vocm = 0.9;                                  // output common mode (V)
   parameter real vos = 0.0;                                   // input-referred offset (V)
@@ -57,7 +61,7 @@ module emevga(inp, inn, outp, outn, vctrl, iptat, vref,
   parameter real rin = 1e12 from (0:inf);                     // gate leakage stand-in on inputs, reference and code pins
   parameter real vlogic = 0.05 from (0:inf);                  // width of a code pin's threshold (V)
 
-  real vsupply, ci, cs, u, law, lawf, low, gain_db, g, vo;
+  real vsupply, ci, cs, u, law, lawf, low, gain_db, g, vi, vo;
 
   // one code pin's bit, 0 or 1, switched smoothly at half the supply
   analog function real bit;
@@ -81,15 +85,16 @@ module emevga(inp, inn, outp, outn, vctrl, iptat, vref,
     I(ctl) <+ ddt(tau_ctrl * V(ctl));
 
     // gain law
-    u = (V(ctl) - vpivot) * (1.0 + slope_step * (cs - 8));
+    u = (V(ctl) - vpivot) * (1.0 + slope_step * (cs - 8) + slope_icpt_step * (ci - 16));
     law = gain_pivot_db + intercept_step_db * (ci - 16) + slope_db_v * u + bow_db_v2 * u * u + cubic_db_v3 * u * u * u;
     lawf = 10.0 * log(pow(10.0, law / 10.0) + pow(10.0, floor_db / 10.0));
     low = min(lawf, ceiling_db);
     gain_db = low - ln(exp(-knee_per_db * (lawf - low)) + exp(-knee_per_db * (ceiling_db - low))) / knee_per_db;
     g = pow(10.0, gain_db / 20.0);
 
-    // two poles, each a first-order node
-    I(p1) <+ V(p1) - g * (V(inp, inn) + vos);
+    // input stage compression, then two poles, each a first-order node
+    vi = vin_sat * tanh((V(inp, inn) + vos) / vin_sat);
+    I(p1) <+ V(p1) - g * vi;
     I(p1) <+ ddt(V(p1)) / (`M_TWO_PI * f1);
     I(p2) <+ V(p2) - V(p1);
     I(p2) <+ ddt(V(p2)) / (`M_TWO_PI * f2);

@@ -179,3 +179,77 @@ def test_compression_refuses_garbled_curves():
         modelfit.compression(x, y)
     with pytest.raises(FitError, match="inputs and"):
         modelfit.compression(x, x[:-1])
+
+
+def test_judged_points_are_never_fitted():
+    fitted, judged = set(modelfit.required_points()), set(modelfit.judged_points())
+    assert not fitted & judged
+    # the five control points at mid codes and at two other code pairs
+    assert {(modelfit.CI_MID, modelfit.CS_MID, v) for v in (0.3, 0.5, 0.7, 0.9, 1.1)} <= judged
+    assert len({(ci, cs) for ci, cs, _ in judged}) == 3
+    assert set(modelfit.bench_points()) == fitted | judged
+
+
+def test_fit_on_a_judged_point_fails(monkeypatch):
+    monkeypatch.setattr(modelfit, "FIT_POINTS", modelfit.FIT_POINTS + [0.5])
+    rows = [(ci, cs, v, float(KNOWN.gain_db(v, ci, cs))) for ci, cs, v in modelfit.required_points()]
+    with pytest.raises(FitError, match="also judged"):
+        modelfit.fit_law(rows)
+
+
+def judged_error(law, truth):
+    reference = {p: float(truth(*p)) for p in modelfit.judged_points()}
+    model = {p: float(law.gain_db(p[2], p[0], p[1])) for p in modelfit.judged_points()}
+    return modelfit.worst_error(reference, model)
+
+
+def test_fit_predicts_the_judged_points_of_its_own_law():
+    law, _ = modelfit.fit_law(table(KNOWN))
+    error, _ = judged_error(law, lambda ci, cs, v: KNOWN.gain_db(v, ci, cs))
+    assert error < 0.02
+
+
+def test_judge_catches_a_bend_between_fit_points():
+    # 1 dB at 0.5 V, zero at the fit points 0.4 and 0.6 V and outside them
+    def bent(ci, cs, v):
+        return KNOWN.gain_db(v, ci, cs) + 1.0 * max(0.0, 1 - ((v - 0.5) / 0.1) ** 2)
+
+    rows = [(ci, cs, v, float(bent(ci, cs, v))) for ci, cs, v in modelfit.required_points()]
+    law, fit_err = modelfit.fit_law(rows)
+    assert fit_err < 0.01  # the fit does not see the bend
+    error, point = judged_error(law, bent)
+    assert error == pytest.approx(1.0, abs=0.05)
+    assert point[2] == 0.5
+
+
+def test_input_limit_from_its_own_compression():
+    # -5 dB after vin_sat tanh(v / vin_sat): the input 1 dB point gives vin_sat back
+    vin_sat = 0.3
+    x = np.linspace(-1.2, 1.2, 4001)
+    gain = 10 ** (-5 / 20)
+    amplitude, _, small = modelfit.compression(x, gain * vin_sat * np.tanh(x / vin_sat))
+    assert small == pytest.approx(gain, rel=1e-3)
+    assert amplitude == pytest.approx(modelfit.TANH_IN_1DB * vin_sat, rel=2e-3)
+    assert modelfit.vin_sat_from_p1db(amplitude) == pytest.approx(vin_sat, rel=2e-3)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -0.2, math.nan, "garbled"])
+def test_input_limit_refuses_bad_input(amplitude):
+    with pytest.raises(FitError):
+        modelfit.vin_sat_from_p1db(amplitude)
+
+
+def test_fit_recovers_the_slope_that_the_intercept_code_moves():
+    # -0.1 % of slope an intercept code: at ci 1 the slope is 1.5 % steeper than at mid codes
+    tilted = Law(**{**KNOWN.__dict__, "slope_icpt_step": -0.001})
+    law, err = modelfit.fit_law(table(tilted))
+    assert err < 0.01
+    assert law.slope_icpt_step == pytest.approx(-0.001, abs=1e-4)
+    assert law.slope_step == pytest.approx(KNOWN.slope_step, abs=5e-4)
+    error, _ = judged_error(law, lambda ci, cs, v: tilted.gain_db(v, ci, cs))
+    assert error < 0.02
+    # the same law read as if the intercept code left the slope alone misses the far codes
+    flat = Law(**{**law.__dict__, "slope_icpt_step": 0.0})
+    error, point = judged_error(flat, lambda ci, cs, v: tilted.gain_db(v, ci, cs))
+    assert error > 0.2
+    assert point[:2] != (modelfit.CI_MID, modelfit.CS_MID)

@@ -5,16 +5,22 @@ corner, then run through the same bench and compared with it.
     python3 -m emevga.model --model-run DIR      the model's half, in a process of its own
 
 Under the sign-off ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) it
-1. runs the transistor macro in one ngspice session: gain at 10 kHz from 0.2
-   to 1.4 V and at three points of other codes, the response at the five
-   control points 0.3 to 1.1 V, the operating point at both control ends, the
-   static transfer at 1.1 V (output 1 dB compression) and at 0.3 V (input 1 dB
-   compression), and the control path's response from vctrl to Vc - Vr;
-2. fits the model's parameters (python/emevga/modelfit.py);
+1. runs the transistor macro in one ngspice session: gain at 10 kHz at the
+   fit points (0.2, 0.4 ... 1.2, 1.3, 1.4 V at mid codes, and 0.4 and 1.0 V at
+   four other code pairs) and at the judged points (0.3, 0.5, 0.7, 0.9 and 1.1 V at mid
+   codes and at the two code pairs near the ends of the trim's reach), the
+   response at the five control points, the operating point at both control
+   ends, the static transfer at 1.1 V (output 1 dB compression) and at 0.3 V,
+   near -5 dB (input 1 dB compression), and the control path's response from
+   vctrl to Vc - Vr;
+2. fits the model's parameters (python/emevga/modelfit.py) to the fit points
+   alone;
 3. runs the compiled model (build/model/emevga.osdi) through the same bench in
    a second process (one ngspice session a process);
-4. prints gain_err_db, the largest |model - transistors| at 0.3, 0.5, 0.7, 0.9
-   and 1.1 V at mid codes, beside the fitted parameters and both sides' figures.
+4. prints gain_err_db, the largest |model - transistors| over the judged
+   points, none of which was fitted, and the input 1 dB compression at 0.3 V
+   of both (ip1db_lo_mvpp, model_ip1db_lo_mvpp), beside the fitted parameters
+   and both sides' other figures.
 
 It writes in $SIGNOFF_DIR: gain tables (macro_gain.csv, model_gain.csv),
 responses at the five points (macro_response.csv, model_response.csv), the
@@ -35,7 +41,7 @@ import numpy as np
 
 from . import measure, modelfit
 from .measure import MeasureError
-from .modelfit import AGREE_POINTS, CEILING_POINTS, CI_MID, CODED_POINTS, CS_MID, LAW_POINTS, FitError
+from .modelfit import AGREE_POINTS, CI_MID, CS_MID, FitError
 from .ngspice import Session, SpiceError
 
 GAIN_HZ = 10e3
@@ -158,16 +164,31 @@ class Bench:
             self.session.command("alter @vinp[acmag] = 0.5")
         return measure.bandwidth(frequency, np.abs(steer))
 
+    def gains(self, points):
+        """Gain at each (ci, cs, vctrl), one code pair at a time (a code change
+        is a reset), mid codes first; rows of (ci, cs, vctrl, gain_db) sorted
+        by code pair and control voltage."""
+        codes = [(CI_MID, CS_MID)] + sorted({(ci, cs) for ci, cs, _ in points} - {(CI_MID, CS_MID)})
+        rows = []
+        for ci, cs in codes:
+            wanted = sorted(v for c_i, c_s, v in points if (c_i, c_s) == (ci, cs))
+            if not wanted:
+                continue
+            self.set_codes(ci, cs)
+            rows += [(ci, cs, v, self.gain_db(v)) for v in wanted]
+        self.set_codes(CI_MID, CS_MID)
+        return rows
+
     def run(self, folder, prefix, log, transistors=False):
         """Every measurement of the bench; writes PREFIX_*.csv in folder and
-        returns the figures as a dict. Two belong to the transistors alone:
-        the input compression at 0.3 V (the model compresses at its output
-        only) and the control path's bandwidth (an inner node)."""
-        rows = []
-        self.set_codes(CI_MID, CS_MID)
-        for point in LAW_POINTS + CEILING_POINTS:
-            rows.append((CI_MID, CS_MID, point, self.gain_db(point)))
-        log(f"{prefix}: mid-code law " + " ".join(f"{v:g}:{g:.2f}" for _, _, v, g in rows))
+        returns the figures as a dict. The control path's bandwidth (an inner
+        node) belongs to the transistors alone."""
+        rows = self.gains(modelfit.bench_points())
+        log(f"{prefix}: mid-code law " + " ".join(f"{v:g}:{g:.2f}" for ci, cs, v, g in rows
+                                                   if (ci, cs) == (CI_MID, CS_MID)))
+        log(f"{prefix}: other codes " + " ".join(f"({ci},{cs},{v:g}):{g:.2f}" for ci, cs, v, g in rows
+                                                   if (ci, cs) != (CI_MID, CS_MID)))
+        modelfit.write_table(folder / f"{prefix}_gain.csv", rows)
 
         responses = {}
         for point in AGREE_POINTS:
@@ -187,7 +208,7 @@ class Bench:
         vocm_hi, idd_hi = self.operating_point(1.1)
 
         curves = {}
-        for vctrl, half_span in (TRANSFER_HIGH, TRANSFER_LOW) if transistors else (TRANSFER_HIGH,):
+        for vctrl, half_span in (TRANSFER_HIGH, TRANSFER_LOW):
             vin, vout = self.transfer(vctrl, half_span)
             curves[vctrl] = (vin, vout)
         with (folder / f"{prefix}_transfer.csv").open("w") as handle:
@@ -196,13 +217,7 @@ class Bench:
                 for x, y in zip(vin, vout):
                     handle.write(f"{vctrl:g},{x:.6g},{y:.6g}\n")
         in_hi, out_hi, _ = modelfit.compression(*centred(*curves[TRANSFER_HIGH[0]]))
-
-        for ci, cs, point in CODED_POINTS:
-            self.set_codes(ci, cs)
-            rows.append((ci, cs, point, self.gain_db(point)))
-        self.set_codes(CI_MID, CS_MID)
-        log(f"{prefix}: coded points " + " ".join(f"({ci},{cs},{v:g}):{g:.2f}" for ci, cs, v, g in rows[-3:]))
-        modelfit.write_table(folder / f"{prefix}_gain.csv", rows)
+        in_lo, _, gain_lo = modelfit.compression(*centred(*curves[TRANSFER_LOW[0]]))
 
         figures = {
             "rows": rows,
@@ -214,9 +229,10 @@ class Bench:
             "idd_hi_a": idd_hi,
             "op1db_peak_v": out_hi,
             "ip1db_hi_peak_v": in_hi,
+            "ip1db_lo_peak_v": in_lo,
+            "gain_lo_db": 20 * math.log10(abs(gain_lo)),
         }
         if transistors:
-            figures["ip1db_lo_peak_v"] = modelfit.compression(*centred(*curves[TRANSFER_LOW[0]]))[0]
             figures["control_bw_hz"] = self.control_bandwidth(PIVOT)
         return figures
 
@@ -292,7 +308,8 @@ def run(folder):
         raise FitError(f"the law fit ended on a bound: {', '.join(stuck)}")
     f1, f2 = modelfit.poles(macro["bw_hz"], macro["phase_bw_deg"])
     params = modelfit.parameters(
-        law, f1=f1, f2=f2, vsat=modelfit.vsat_from_p1db(macro["op1db_peak_v"]), vocm=macro["vocm_v"],
+        law, f1=f1, f2=f2, vsat=modelfit.vsat_from_p1db(macro["op1db_peak_v"]),
+        vin_sat=modelfit.vin_sat_from_p1db(macro["ip1db_lo_peak_v"]), vocm=macro["vocm_v"],
         idd=(macro["idd_lo_a"] + macro["idd_hi_a"]) / 2, tau_ctrl=1 / (2 * math.pi * macro["control_bw_hz"]))
     (folder / "model_params.json").write_text(json.dumps(params, indent=1))
 
@@ -304,19 +321,27 @@ def run(folder):
     model = json.loads((folder / "model_figures.json").read_text())
     model_rows = modelfit.read_table(folder / "model_gain.csv")
 
-    reference = {(ci, cs, v): g for ci, cs, v, g in macro["rows"] if (ci, cs) == (CI_MID, CS_MID) and v in AGREE_POINTS}
+    # judged: the five control points at each judged code pair, none of them fitted
+    def measured(points):
+        return {point: modelfit.lookup(macro["rows"], *point) for point in points}
+
     simulated = {(ci, cs, v): g for ci, cs, v, g in model_rows}
-    gain_err, worst = modelfit.worst_error(reference, simulated)
-    coded = {(ci, cs, v): g for ci, cs, v, g in macro["rows"] if (ci, cs, v) in CODED_POINTS}
-    coded_err, _ = modelfit.worst_error(coded, simulated)
-    everything = {(ci, cs, v): g for ci, cs, v, g in macro["rows"]}
-    table_err, _ = modelfit.worst_error(everything, simulated)
+    judged = modelfit.judged_points()
+    gain_err, worst = modelfit.worst_error(measured(judged), simulated)
+    mid_err, _ = modelfit.worst_error(measured(p for p in judged if p[:2] == (CI_MID, CS_MID)), simulated)
+    codes_err, _ = modelfit.worst_error(measured(p for p in judged if p[:2] != (CI_MID, CS_MID)), simulated)
+    coded_err, _ = modelfit.worst_error(measured(modelfit.CODED_POINTS), simulated)
+    table_err, _ = modelfit.worst_error(measured(modelfit.bench_points()), simulated)
 
     # the model's own untrimmed law, as the tester would first read it
     model_lo, model_hi = simulated[(CI_MID, CS_MID, 0.3)], simulated[(CI_MID, CS_MID, 1.1)]
     figures = {
         "gain_err_db": gain_err,
+        "gain_err_at_ci": worst[0],
+        "gain_err_at_cs": worst[1],
         "gain_err_at_v": worst[2],
+        "gain_err_mid_db": mid_err,
+        "gain_err_codes_db": codes_err,
         "coded_err_db": coded_err,
         "table_err_db": table_err,
         "fit_err_db": fit_err,
@@ -331,9 +356,11 @@ def run(folder):
         "knee_per_db": law.knee_per_db,
         "intercept_step_db": law.intercept_step_db,
         "slope_step_pct": 100 * law.slope_step,
+        "slope_icpt_step_pct": 100 * law.slope_icpt_step,
         "f1_mhz": f1 / 1e6,
         "f2_mhz": f2 / 1e6,
         "vsat_mv": 1e3 * params["vsat"],
+        "vin_sat_mv": 1e3 * params["vin_sat"],
         "tau_ctrl_us": 1e6 * params["tau_ctrl"],
         "vocm_v": macro["vocm_v"],
         "idd_lo_ua": 1e6 * macro["idd_lo_a"],
@@ -342,7 +369,11 @@ def run(folder):
         "model_bw_mhz": model["bw_hz"] / 1e6,
         "op1db_mvpp": 2e3 * macro["op1db_peak_v"],
         "model_op1db_mvpp": 2e3 * model["op1db_peak_v"],
+        # input 1 dB compression at 0.3 V (gain near -5 dB), static transfer, both sides
         "ip1db_lo_mvpp": 2e3 * macro["ip1db_lo_peak_v"],
+        "model_ip1db_lo_mvpp": 2e3 * model["ip1db_lo_peak_v"],
+        "ip1db_lo_gain_db": macro["gain_lo_db"],
+        "model_ip1db_lo_gain_db": model["gain_lo_db"],
     }
     for name, value in figures.items():
         if not math.isfinite(value):

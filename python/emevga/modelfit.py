@@ -3,10 +3,19 @@ macro's bench results, and the figures that compare the two.
 
 The law is the model's, written once here for the fit:
 
-    u  = (vctrl - vpivot) (1 + slope_step (cs - 8))
+    u  = (vctrl - vpivot) (1 + slope_step (cs - 8) + slope_icpt_step (ci - 16))
     L  = gain_pivot_db + intercept_step_db (ci - 16) + slope_db_v u + bow_db_v2 u^2 + cubic_db_v3 u^3
     Lf = 10 log10(10^(L/10) + 10^(floor_db/10))                  lower soft end
     G  = -ln(exp(-k Lf) + exp(-k ceiling_db)) / k                upper soft end, k = knee_per_db
+
+The fit reads the law at points apart from the ones the model is judged at:
+FIT_POINTS at mid codes and CODED_POINTS at other codes. The judge
+(model_agree) reads AGREE_POINTS at mid codes and at the two code pairs of
+JUDGE_CODES near the ends of the trim's reach, none of which is fitted.
+
+Large signal: the input stage compresses as vin_sat tanh(vd / vin_sat), the
+output as vsat tanh(vo / vsat); each limit comes from the 1 dB compression
+of one of the transistors' static transfers.
 
 Every function raises FitError when its input cannot give the parameters:
 a missing point, a non-finite value, a fit that does not converge.
@@ -17,14 +26,24 @@ import math
 from dataclasses import asdict, dataclass
 
 import numpy as np
+from scipy.optimize import least_squares
 
-# the five control points of the agreement row, and the law the fit sees
-AGREE_POINTS = [0.3, 0.5, 0.7, 0.9, 1.1]
-LAW_POINTS = [round(0.2 + 0.1 * k, 3) for k in range(11)]
-CEILING_POINTS = [1.3, 1.4]
-# (ci, cs, vctrl): points at other codes, for the two code steps and the pivot
-CODED_POINTS = [(24, 8, 0.7), (16, 12, 0.3), (16, 12, 1.1)]
 CI_MID, CS_MID = 16, 8
+# the five control points of the agreement row: judged, never fitted
+AGREE_POINTS = [0.3, 0.5, 0.7, 0.9, 1.1]
+# the law the fit sees at mid codes: between and beside the five, and the ceiling above them
+FIT_POINTS = [0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.3, 1.4]
+# (ci, cs, vctrl): points at other codes, at two fit voltages each, below the
+# ceiling's knee: ci 8 and 24 give the intercept step and the slope that the
+# intercept code moves, cs 4 and 12 the slope step and the pivot it turns about
+CODED_FIT_V = (0.4, 1.0)
+CODED_POINTS = [(ci, cs, v) for ci, cs in ((8, 8), (24, 8), (16, 4), (16, 12)) for v in CODED_FIT_V]
+# (ci, cs): the codes the agreement is judged at; mid codes, then the low-slope,
+# low-intercept and the high-slope, high-intercept ends of the trim's reach
+# (ci 0..31, cs 0..15), one code to spare at each end as the trim-reach rows keep.
+# The codes mismatched dies trim to (slope codes 4 to 11, design review R19) lie
+# between them, and both lie beyond the coded fit points (ci 8..24, cs 4..12).
+JUDGE_CODES = [(CI_MID, CS_MID), (1, 1), (30, 14)]
 TABLE_COLUMNS = ["ci", "cs", "vctrl", "gain_db"]
 
 # bounds of the fitted law parameters (name: (low, high)); a fit that ends on a
@@ -39,10 +58,11 @@ LAW_BOUNDS = {
     "knee_per_db": (0.3, 10.0),
     "intercept_step_db": (0.05, 2.0),
     "slope_step": (0.002, 0.1),
+    "slope_icpt_step": (-0.01, 0.01),
 }
 LAW_NAMES = list(LAW_BOUNDS)
 FLOOR_DB = -200.0  # the nominal transistors have no steering floor: a mismatch figure, not fitted
-FIT_ITERATIONS = 400
+FIT_EVALUATIONS = 4000
 
 
 class FitError(ValueError):
@@ -60,10 +80,12 @@ class Law:
     knee_per_db: float
     intercept_step_db: float
     slope_step: float
+    slope_icpt_step: float = 0.0
     floor_db: float = FLOOR_DB
 
     def gain_db(self, vctrl, ci=CI_MID, cs=CS_MID):
-        u = (np.asarray(vctrl, dtype=float) - self.vpivot) * (1 + self.slope_step * (np.asarray(cs) - CS_MID))
+        u = (np.asarray(vctrl, dtype=float) - self.vpivot) * (
+            1 + self.slope_step * (np.asarray(cs) - CS_MID) + self.slope_icpt_step * (np.asarray(ci) - CI_MID))
         law = (self.gain_pivot_db + self.intercept_step_db * (np.asarray(ci) - CI_MID)
                + self.slope_db_v * u + self.bow_db_v2 * u ** 2 + self.cubic_db_v3 * u ** 3)
         lawf = 10 * np.logaddexp(law / 10 * math.log(10), self.floor_db / 10 * math.log(10)) / math.log(10)
@@ -121,87 +143,85 @@ def lookup(rows, ci, cs, vctrl):
 
 
 def required_points():
-    points = [(CI_MID, CS_MID, v) for v in LAW_POINTS + CEILING_POINTS]
+    """The points the fit reads, in the order it reads them."""
+    points = [(CI_MID, CS_MID, v) for v in FIT_POINTS]
     return points + list(CODED_POINTS)
 
 
-def _levenberg_marquardt(residual, start, low, high, iterations=FIT_ITERATIONS):
-    """Least squares by Levenberg-Marquardt on parameters scaled to their
-    bounds, with a forward-difference Jacobian; steps are clipped to the
-    bounds. Returns the parameters and the final residual vector."""
-    span = high - low
-    scaled = (np.clip(start, low, high) - low) / span
-    r = residual(low + span * scaled)
-    cost = float(r @ r)
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((r.size, scaled.size))
-        for index in range(scaled.size):
-            step = 1e-6
-            trial = scaled.copy()
-            trial[index] = trial[index] + step if trial[index] + step <= 1 else trial[index] - step
-            jacobian[:, index] = (residual(low + span * trial) - r) / (trial[index] - scaled[index])
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
-        improved = False
-        for _ in range(30):
-            matrix = normal + damping * (np.diag(np.diag(normal)) + 1e-12 * np.eye(scaled.size))
-            delta = np.linalg.lstsq(matrix, -gradient, rcond=None)[0]
-            trial = np.clip(scaled + delta, 0.0, 1.0)
-            r_trial = residual(low + span * trial)
-            cost_trial = float(r_trial @ r_trial)
-            if math.isfinite(cost_trial) and cost_trial < cost:
-                converged = cost - cost_trial < 1e-12 * max(cost, 1e-30)
-                scaled, r, cost = trial, r_trial, cost_trial
-                damping = max(damping / 3, 1e-12)
-                improved = True
-                break
-            damping *= 4
-        if not improved or converged:
-            break
-    return low + span * scaled, r
+def judged_points():
+    """The points the agreement is judged at: AGREE_POINTS at each of JUDGE_CODES."""
+    return [(ci, cs, v) for ci, cs in JUDGE_CODES for v in AGREE_POINTS]
+
+
+def bench_points():
+    """Every gain the bench measures, fitted and judged, each once."""
+    points = []
+    for point in required_points() + judged_points():
+        if point not in points:
+            points.append(point)
+    return points
 
 
 def fit_law(rows):
-    """Fit the law's nine parameters to the gain table: the mid-code law from
-    0.2 to 1.2 V, its ceiling, and the coded points. Returns (Law, largest
-    error over the fitted points in dB)."""
+    """Fit the law's ten parameters to the gain table at the fit points alone
+    (FIT_POINTS at mid codes, CODED_POINTS), by bounded least squares. Returns
+    (Law, largest error over the fitted points in dB)."""
     points = required_points()
+    overlap = sorted(set(points) & set(judged_points()))
+    if overlap:
+        raise FitError(f"fit points {overlap} are also judged")
     gains = np.array([lookup(rows, *point) for point in points])
     ci = np.array([p[0] for p in points])
     cs = np.array([p[1] for p in points])
     v = np.array([p[2] for p in points])
 
-    # start: a straight line through the five agreement points, code steps from their points
-    mid = np.array([lookup(rows, CI_MID, CS_MID, p) for p in AGREE_POINTS])
-    slope, offset = np.polyfit(AGREE_POINTS, mid, 1)
+    # start: a straight line through the fit points below the ceiling, code steps from the
+    # coded points (the rise from the lower to the upper coded voltage, and the mean gain)
+    line = [p for p in FIT_POINTS if p <= 1.0]
+    mid = np.array([lookup(rows, CI_MID, CS_MID, p) for p in line])
+    slope, offset = np.polyfit(line, mid, 1)
     if slope <= 0:
         raise FitError(f"the mid-code gain does not rise with the control voltage ({slope:.3g} dB/V)")
-    lo, hi = lookup(rows, CI_MID, CS_MID, 0.3), lookup(rows, CI_MID, CS_MID, 1.1)
-    lo12, hi12 = lookup(rows, 16, 12, 0.3), lookup(rows, 16, 12, 1.1)
+    lo_v, hi_v = CODED_FIT_V
+
+    def rise(ci, cs):
+        return lookup(rows, ci, cs, hi_v) - lookup(rows, ci, cs, lo_v)
+
+    def mean(ci, cs):
+        return (lookup(rows, ci, cs, lo_v) + lookup(rows, ci, cs, hi_v)) / 2
+
+    low = np.array([LAW_BOUNDS[name][0] for name in LAW_NAMES])
+    high = np.array([LAW_BOUNDS[name][1] for name in LAW_NAMES])
     start = {
         "gain_pivot_db": offset + 0.7 * slope,
         "vpivot": 0.7,
         "slope_db_v": slope,
         "bow_db_v2": 0.0,
         "cubic_db_v3": 0.0,
-        "ceiling_db": max(lookup(rows, CI_MID, CS_MID, p) for p in CEILING_POINTS),
+        "ceiling_db": max(lookup(rows, CI_MID, CS_MID, p) for p in FIT_POINTS),
         "knee_per_db": 3.0,
-        "intercept_step_db": (lookup(rows, 24, 8, 0.7) - lookup(rows, CI_MID, CS_MID, 0.7)) / 8,
-        "slope_step": ((hi12 - lo12) / (hi - lo) - 1) / 4,
+        "intercept_step_db": (mean(24, 8) - mean(8, 8)) / 16,
+        "slope_step": (rise(16, 12) / rise(16, 4) - 1) / 8,
+        "slope_icpt_step": (rise(24, 8) / rise(8, 8) - 1) / 16,
     }
-    low = np.array([LAW_BOUNDS[name][0] for name in LAW_NAMES])
-    high = np.array([LAW_BOUNDS[name][1] for name in LAW_NAMES])
-    x0 = np.array([start[name] for name in LAW_NAMES])
+    # least_squares needs a start strictly inside the bounds
+    inset = 1e-3 * (high - low)
+    x0 = np.clip(np.array([start[name] for name in LAW_NAMES]), low + inset, high - inset)
+    if not np.all(np.isfinite(x0)):
+        raise FitError("the fit's start is not finite")
 
     def residual(x):
         law = Law(**dict(zip(LAW_NAMES, x)))
         return law.gain_db(v, ci, cs) - gains
 
-    x, r = _levenberg_marquardt(residual, x0, low, high)
+    result = least_squares(residual, x0, bounds=(low, high), x_scale=high - low, method="trf",
+                           ftol=1e-12, xtol=1e-12, gtol=1e-12, max_nfev=FIT_EVALUATIONS)
+    if result.status <= 0:
+        raise FitError(f"the law fit did not converge: {result.message}")
+    r = residual(result.x)
     if not np.all(np.isfinite(r)):
         raise FitError("the law fit ended on non-finite errors")
-    law = Law(**dict(zip(LAW_NAMES, (float(value) for value in x))))
+    law = Law(**dict(zip(LAW_NAMES, (float(value) for value in result.x))))
     return law, float(np.max(np.abs(r)))
 
 
@@ -300,19 +320,30 @@ def compression(curve_in, curve_out, drop_db=1.0, bisections=60):
 def _tanh_compression():
     # the curve spans four times the 1 dB input, as the benches' ramps do
     x = np.linspace(-2, 2, 8001)
-    _, out_peak, _ = compression(x, np.tanh(x))
-    return out_peak
+    in_peak, out_peak, _ = compression(x, np.tanh(x))
+    return in_peak, out_peak
 
 
-# fundamental's output peak at 1 dB compression of vsat * tanh(v / vsat), in units of vsat
-TANH_OUT_1DB = _tanh_compression()
+# input and fundamental's output peaks at 1 dB compression of vlim * tanh(v / vlim), in units of vlim
+TANH_IN_1DB, TANH_OUT_1DB = _tanh_compression()
 
 
 def vsat_from_p1db(out_peak):
+    """The output limit vsat of vsat tanh(vo / vsat) whose 1 dB compression
+    has the fundamental's output peak out_peak."""
     out_peak = _finite(out_peak, "output amplitude at 1 dB compression")
     if out_peak <= 0:
         raise FitError(f"output amplitude at 1 dB compression {out_peak:g} V")
     return out_peak / TANH_OUT_1DB
+
+
+def vin_sat_from_p1db(in_peak):
+    """The input limit vin_sat of vin_sat tanh(vd / vin_sat) whose 1 dB
+    compression falls at the input peak in_peak."""
+    in_peak = _finite(in_peak, "input amplitude at 1 dB compression")
+    if in_peak <= 0:
+        raise FitError(f"input amplitude at 1 dB compression {in_peak:g} V")
+    return in_peak / TANH_IN_1DB
 
 
 def worst_error(reference, model):
@@ -331,8 +362,9 @@ def worst_error(reference, model):
     return worst, worst_point
 
 
-def parameters(law, f1, f2, vsat, vocm, idd, tau_ctrl):
+def parameters(law, f1, f2, vsat, vin_sat, vocm, idd, tau_ctrl):
     """The model's parameters as the .model card takes them."""
     values = asdict(law)
-    values.update({"f1": f1, "f2": f2, "vsat": vsat, "vocm": vocm, "idd": idd, "tau_ctrl": tau_ctrl})
+    values.update({"f1": f1, "f2": f2, "vsat": vsat, "vin_sat": vin_sat, "vocm": vocm, "idd": idd,
+                   "tau_ctrl": tau_ctrl})
     return values
