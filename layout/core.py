@@ -168,21 +168,26 @@ class Block:
         ceiling = (max(above_y.values()) + 0.3 if above else top + MARGIN)
 
         # STUBS
+        # a terminal on the ring's supply with no track on its side (a dummy's gate and outer side)
+        # runs in met1 straight onto the ring, so that it takes no track
+        supply = "vss" if well == "p" else "vdd"
         for terminal in terminals:
             x0, y0, x1, y1 = terminal.box
             up = terminal.kind == "top" or terminal.kind == "sd" and terminal.net in above_y
             tracks = above_y if up else below_y
-            if terminal.net not in tracks:
-                raise ValueError(f"{self.cell.name}: no track for {terminal.net} {'above' if up else 'below'}")
-            yc = tracks[terminal.net]
             box(cell, "m1", x0, y0, x1, y1)
             if terminal.kind != "sd" and x1 - x0 > 1.0:
                 x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
-            box(cell, "m1", x0, y0, x1, yc + 0.16) if up else box(cell, "m1", x0, yc - 0.16, x1, y1)
-            via1(cell, x0, x1, yc)
+            if terminal.net in tracks:
+                yc = tracks[terminal.net]
+                box(cell, "m1", x0, y0, x1, yc + 0.16) if up else box(cell, "m1", x0, yc - 0.16, x1, y1)
+                via1(cell, x0, x1, yc)
+            elif terminal.net == supply:
+                box(cell, "m1", x0, y0, x1, ceiling + RING / 2) if up else box(cell, "m1", x0, y + RING / 2, x1, y1)
+            else:
+                raise ValueError(f"{self.cell.name}: no track for {terminal.net} {'above' if up else 'below'}")
 
         # TRACKS
-        supply = "vss" if well == "p" else "vdd"
         for side, nets in ((above_y, above), (below_y, below)):
             for net in nets:
                 box(cell, "m2", x, side[net] - 0.15, right + RING, side[net] + 0.15)
@@ -262,7 +267,7 @@ def core():
     sd = ["vss"]
     for side in "pnnp" * 5 + "nppn" * 5:
         sd += ["srcp" if side == "p" else "srcn", "vss"]
-    tails = block.part([Mos("nfet_01v8", 1, 2, sd, ["nb"] * 80, dummy="vss")], ["srcp", "srcn", "vss"], ["nb", "vss"], 0, 0)
+    tails = block.part([Mos("nfet_01v8", 1, 2, sd, ["nb"] * 80, dummy="vss")], ["srcp", "srcn", "vss"], ["nb"], 0, 0)
 
     # INPUT PAIR AND DEGENERATION
     # one diffusion a unit of two fingers, units A B B A then B A A B, a dummy finger at each end;
@@ -280,13 +285,14 @@ def core():
     for side in "pnnp" * 2 + "nppn" * 2:
         sd += ["outp" if side == "p" else "outn", "vdd"]
     sources = [Mos("pfet_01v8", 4, 2, sd, ["vcmfb"] * 32, dummy="vdd")]
-    pmos = block.part(sources, ["outp", "outn", "vdd"], ["vcmfb", "vdd"], tails[2] - width(sources), y, well="n", toward="right")
+    pmos = block.part(sources, ["outp", "outn", "vdd"], ["vcmfb"], tails[2] - width(sources), y, well="n", toward="right")
 
     # STEERING QUADS
     # both quads in one diffusion a row, drains shared, so cascode and cross fingers alternate;
     # over the four rows every device has its centroid on the array's centre, and each row's
-    # end fingers are one of each side; a dummy at each end, its outer side down to the vss track
-    # below (one more track above put the diffusion's middle over 15 um from the ring: LU.2)
+    # end fingers are one of each side; a dummy at each end, its gate and outer side run down onto
+    # the ring: with a vss track below as well, Magic marked the diffusion's middle as over 15 um
+    # from the ring's taps (LU.2)
     quads = {
         "a": ("outn dp outp dn outn dp outp dn outn", "vc"),  # casp crsp casn crsn ...
         "b": ("outn dn outp dp outn dn outp dp outn", "vr"),  # crsn casn crsp casp ...
@@ -297,7 +303,7 @@ def core():
     for sd, first in quads.values():
         gates = ["vc", "vr"] * 4 if first == "vc" else ["vr", "vc"] * 4
         above = ["outp", "outn", "dp", "dn"] if first == "vc" else ["outn", "outp", "dn", "dp"]  # equal stubs over the rows
-        row = block.part([Mos("nfet_01v8_lvt", 24.5, 20, sd.split(), gates, dummy="vss")], above, gates[:2] + ["vss"], 0, y)
+        row = block.part([Mos("nfet_01v8_lvt", 24.5, 20, sd.split(), gates, dummy="vss")], above, gates[:2], 0, y)
         y = row[3] + 1.0
 
     # LOADS
@@ -329,7 +335,7 @@ def cmfb():
                  ["turn", "turn", "turn", "turn", "vss", "nb"], dummy="vss")
     gain = Mos("nfet_01v8", 5, 1, ["vss", "vcmfb"] * 4 + ["vss"], ["compare"] * 8)
     nmos = block.part([sense, tails, mirror, gain], ["sum", "ref", "taila", "tailb", "pgate", "turn", "compare", "vcmfb", "vss"],
-                      ["outp", "outn", "vcmref", "nb", "turn", "compare", "vss"], 0, max(null[3], null[1] + miller_l + 0.2) + 1.0)
+                      ["outp", "outn", "vcmref", "nb", "turn", "compare"], 0, max(null[3], null[1] + miller_l + 0.2) + 1.0)
 
     # PMOS
     # diode loads interleaved in pairs, sum at one end and ref at the other; each scaled copy
@@ -342,7 +348,7 @@ def cmfb():
         gate_nets += [gates[drain]] * 2
     loads = Mos("pfet_01v8_lvt", 2, 2, sd, gate_nets, dummy="vdd")
     bias = Mos("pfet_01v8", 4, 2, ["pgate"] + ["vdd", "vcmfb"] * 4 + ["vdd"], ["pgate"] * 9, dummy="vdd")
-    block.part([loads, bias], ["sum", "ref", "turn", "compare", "vcmfb", "pgate", "vdd"], ["sum", "ref", "pgate", "vdd"],
+    block.part([loads, bias], ["sum", "ref", "turn", "compare", "vcmfb", "pgate", "vdd"], ["sum", "ref", "pgate"],
                0.0, nmos[3] + 1.5, well="n")
     block.trunks()
     return block.cell
