@@ -46,8 +46,8 @@ xcontrol12 control_11 vground_in vss sky130_fd_pr__res_high_po w=0.69 l=238.16
 * LOCAL PTAT LINE
 * one pb unit into an nfet diode: the gain cell's tail follows UT/R of the bias line, so the slope is a ratio
 * of resistors and of currents, with no absolute resistance
-xptat_source nptat pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ one pb unit, 2.5 uA at tt
-xptat_diode nptat nptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 10, L 2: build/gmid/nfet_01v8.csv
+xptat_source nptat pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ one pb_exp unit (W 24 L 12 as in bias), 2.5 uA at tt
+xptat_diode nptat nptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W 8 L 16, not W 1 L 2: same W/L, 0.3 mV mismatch against 2.4 mV; with xtail_sink1 it set 3.4 % of the untrimmed slope's sigma
 
 * INPUT SINKS
 * I_s = 0.7 V/900 kOhm (0.78 uA)
@@ -112,12 +112,14 @@ xamp_sum_comp amp_sum_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF: d
 
 * GAIN CELL
 * all in own wells with body at source, so both pairs see the same slope factor. Fingers of W 22.5 L 4.5: at
-* a fixed inversion level the gate capacitance over gm goes as L^2, and the input nodes (21 gates) set the gain's
-* settling after a control step (6.5 us with L 8, 5.8 us with W 30 L 6 at ss_hot, 4.8 us now); the shorter
-* fingers cost 0.6 % of slope (1.0 % at ff_hot), which the scaling chains give back. Five output fingers
-* against eight input ones run the outputs at 2.4 times the input density;
-* the moderate inversion this sets bends the slope's temperature curve up at both ends, against the
-* exponential pair's slope factor, which rises when cold (runs at -20, 27 and 85 C)
+* a fixed inversion level the gate capacitance over gm goes as L^2, and the input nodes (29 gates) set the gain's
+* settling after a control step (6.5 us with L 8, 5.8 us with W 30 L 6 at ss_hot, 4.8 us with 21 gates).
+* Twelve input, copy and sum fingers, not eight: the copy of I1 against its input diode is a weak-inversion
+* mirror whose offset set 0.8 % of the untrimmed slope's sigma a side at eight (expgen_slope, +1 mV at tt).
+* Five output fingers against twelve input ones run the outputs at 3.6 times the input density; the moderate
+* inversion this sets tilts the slope's temperature curve up when cold and down when hot, against the core's
+* law, which loses range when cold (trim bench at -20 C and 1.7 V) and against the exponential pair's slope
+* factor, which rises when cold (runs at -20, 27 and 85 C)
 xgain_top vdd gain_top vss sky130_fd_pr__res_high_po w=0.69 l=254.03 $ 120 kOhm: 0.3 V for the tail source, 0.075 V left for the followers at ss_cold
 xgain_input1 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 0.1 uA/finger at balance, weak inversion
 xgain_input2 gain_in gain_in gain_top gain_top sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
@@ -167,8 +169,9 @@ xgain_exp4 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=2
 xgain_exp5 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=22.5 l=4.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * TAIL
-* one nptat unit through a cascode into a low-density PMOS diode, four for four into the tail: 2.5 uA base
-xtail_sink1 tail_casc nptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one nptat unit through a cascode into a low-density PMOS diode, eight for eight into the tail: 2.5 uA base.
+* Eight fingers a side, not four: the tail mirror set 0.4 % of the untrimmed slope's sigma at four
+xtail_sink1 tail_casc nptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xptat_diode
 xtail_cascode tail_gate vref tail_casc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the sink's drain near 0.4 V, so the tail does not follow vdd
 xtail_ref1 tail_gate tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 nA/um: lower Vdsat than pb, for the 0.25 V under gain_top
 xtail_ref2 tail_gate tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -186,7 +189,8 @@ xtail5 gain_tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4
 xtail6 gain_tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail7 gain_tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail8 gain_tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* slope trim: itrim_s through a cascode into 20 units, 5 units into the tail: 2.0 % of the slope a code (tt)
+* slope trim: itrim_s through a cascode into 20 units, 5 units into the tail: 2.0 % of the slope a code (tt);
+* units of W 4 L 8, not W 2 L 4, so that the five output units' mismatch (0.22 % of slope sigma) halves
 xslope_cascode slope_gate vref itrim_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the DAC's output near 0.4 V
 xslope_in1 slope_gate slope_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslope_in2 slope_gate slope_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -217,9 +221,10 @@ xslope_out5 gain_tail slope_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16
 * SCALING RESISTORS
 * each side 18 units above its tap and 2 below it to the common diode. 10 of the 18 are n-diffusion
 * (TC 1.4e-3/K against 0.5e-3/K for res_high_po): the chain's larger temperature coefficient lifts the slope
-* at 85 C by about 3 % (tt), which puts it at -0.4 / +1.1 % of its 27 C value at -20 / 85 C (tt; ss -0.7 / +2.0 %,
-* ff -0.1 / -0.8 %). The n-diffusion units are 42.0 long, not 41.4: 0.8 % more slope, for what the gain cell's
-* L 4.5 fingers cost.
+* at 85 C by about 3 % (tt), which puts it at +0.1 / +1.0 % of its 27 C value at -20 / 85 C (tt; ss -0.4 / +2.1 %,
+* ff +0.6 / -1.6 %; expgen_slope at 1.8 V). The n-diffusion units are 44.2 long: 2.9 % more slope than at 42.0,
+* for what the gain cell's twelve input fingers cost. The res_high_po units are W 0.69, a kit width; their
+* lengths hold each unit's resistance at W 0.5 within 0.1 % (the contact head is fixed, so L does not scale as W)
 * The intercept DAC enters exp_tap (0.25 uA a code x 9 kOhm: 0.5 dB a code), the counter ref_tap.
 xscale_exp1 exp_gate scale_exp_1 vss sky130_fd_pr__res_high_po w=0.69 l=8.42
 xscale_exp2 scale_exp_1 scale_exp_2 vss sky130_fd_pr__res_high_po w=0.69 l=8.42

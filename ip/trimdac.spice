@@ -2,8 +2,8 @@
 
 * LOCAL REFERENCE
 * one nb finger into ten unit diodes: 0.25 uA a unit, exact by count
-xref_sink ref_gate nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA, gm/ID 10, L 2: build/gmid/nfet_01v8.csv
-xref_diode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pb density, gm/ID 10, L 2: build/gmid/pfet_01v8.csv
+xref_sink ref_gate nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA; W 8 L 16 as bias's xdiode_dac, on whose gate it sits
+xref_diode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pb_exp's density at W 16 L 8: 0.52 mV mismatch; at W 4 L 2 (2.1 mV) the pair set 0.34 % of the untrimmed slope's sigma
 xref_source unit_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xunit_diode1 unit_gate unit_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA/um, gm/ID 14, L 8: build/gmid/nfet_01v8.csv
 xunit_diode2 unit_gate unit_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,6 @@
 import csv
 import math
+import random
 from pathlib import Path
 
 import pytest
@@ -72,9 +73,9 @@ def test_intercept_errors_both_directions(error, expected_ci):
     assert worst < 0.5
 
 
-# 56 dB/V at code 3 spans 40.32 dB and 51.5 dB/V at code 7 spans 40.38 dB, both under the 40.45 dB floor:
-# the tester measures again and raises each by one code
-@pytest.mark.parametrize("slope, expected_cs", [(46.0, 13), (56.0, 4), (51.5, 8), (50.0, 9)])
+# 56 dB/V at code 3 spans 40.32 dB, 51.5 dB/V at code 7 40.38 dB and 46 dB/V at code 13 40.48 dB, each under the
+# 40.65 dB floor: the tester measures again and raises each by one code
+@pytest.mark.parametrize("slope, expected_cs", [(46.0, 14), (56.0, 4), (51.5, 8), (50.0, 9)])
 def test_slope_errors_both_directions(slope, expected_cs):
     ci, cs, worst, law = trimmed(LawDie(slope=slope))
     assert cs == expected_cs
@@ -94,7 +95,7 @@ def test_codes_at_both_clips_are_reachable():
     assert trimmed(LawDie(intercept_error=+8.0))[0] == 0
     assert trimmed(LawDie(intercept_error=-7.5))[0] == 31
     assert trimmed(LawDie(slope=61.0))[1] == 0  # code 0 spans 61 x 0.84 x 0.8 = 40.99 dB
-    assert trimmed(LawDie(slope=44.5))[1] == 15  # code 15 spans 44.5 x 1.14 x 0.8 = 40.58 dB
+    assert trimmed(LawDie(slope=45.0))[1] == 15  # code 15 spans 45 x 1.14 x 0.8 = 41.04 dB
 
 
 @pytest.mark.parametrize("die", [
@@ -149,10 +150,10 @@ def test_saturated_top_does_not_mistrim():
 
 def test_kept_pair_reaches_the_range():
     # the first round ends at 15/8 with the best law, but there the floor stands 0.5 dB
-    # higher against the law and leaves 40.43 dB of range; the second round ends at 15/9
-    die = FloorDie(floor=0.10, slope=51.7)
+    # higher against the law and leaves 40.61 dB of range; the second round ends at 15/9
+    die = FloorDie(floor=0.10, slope=51.94)
     assert span(die, 16, 8) >= RANGE_FLOOR_DB
-    assert span(die, 15, 8) == pytest.approx(40.43, abs=0.01)
+    assert span(die, 15, 8) == pytest.approx(40.61, abs=0.01)
     assert span(die, 15, 8) < RANGE_FLOOR_DB
     ci, cs, worst, law = trimmed(die)
     assert (ci, cs) == (15, 9)
@@ -260,3 +261,42 @@ def test_lin_range_counts_the_widest_run():
     gains[5] -= 2.0
     assert lin_range(points, gains) == pytest.approx(50 * 0.3)
     assert lin_range(points, [g + 5 for g in gains]) == 0.0
+
+
+class NoisyDie(LawDie):
+    """A LawDie read by a tester whose every gain reading carries a seeded,
+    uniform error within +-REPEATABILITY_DB; gain() stays noise-free."""
+
+    def __init__(self, seed, **law):
+        super().__init__(**law)
+        self.random = random.Random(seed)
+
+    def gains(self, ci, cs, points):
+        self.calls += 1
+        return [self.gain(ci, cs, point) + self.random.uniform(-trim.REPEATABILITY_DB, trim.REPEATABILITY_DB)
+                for point in points]
+
+
+def test_floor_arithmetic():
+    # two readings a range, each within the tester's repeatability
+    assert RANGE_FLOOR_DB == pytest.approx(40.0 + trim.COLD_ALLOWANCE_DB + 2 * trim.REPEATABILITY_DB)
+    assert trim.REPEATABILITY_DB == 0.05
+
+
+@pytest.mark.parametrize("seed", range(12))
+@pytest.mark.parametrize("slope", [50.6, 51.3, 52.0, 53.1])
+def test_noisy_tester_keeps_a_true_range_over_the_cold_allowance(seed, slope):
+    die = NoisyDie(seed, slope=slope)
+    tester = trim.Tester(die, log=lambda line: None)
+    ci, cs = tester.run()
+    assert span(die, ci, cs) >= 40.0 + trim.COLD_ALLOWANCE_DB
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_noisy_tester_rejects_a_die_whose_true_range_stays_short(seed):
+    # at slope code 15 the true range is 0.11 dB under the floor: no reading can reach it
+    slope = (RANGE_FLOOR_DB - 0.11) / 0.8 / (1 + 0.02 * 7)
+    die = NoisyDie(seed, slope=slope)
+    assert span(die, 16, 15) == pytest.approx(RANGE_FLOOR_DB - 0.11)
+    with pytest.raises(TrimError):
+        trim.Tester(die, log=lambda line: None).run()

@@ -12,7 +12,8 @@ Btemp tkelvin 0 V = temper + 273.15
 xbias iptat vref nb_core nb_cmfb nb_out pb_out nb_exp pb_exp nb_dac vcmref vdd 0 bias
 
 * RECEIVERS
-* one unit of each line, its drain held at the line voltage, so it reads the line's unit current; pb_out has no
+* one unit of each line at that line's unit size (pb_exp W 24 L 12, nb_dac W 8 L 16), its drain held at the line
+* voltage, so it reads the line's unit current; pb_out has no
 * receiver in the outstage (nb_out comes from the UT/R line), one unit reads it
 Ecore dcore 0 nb_core 0 1
 Vicore dcore rcore 0
@@ -31,10 +32,10 @@ Vinexp dnexp rnexp 0
 xrnexp rnexp nb_exp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Epexp dpexp 0 pb_exp 0 1
 Vipexp rpexp dpexp 0
-xrpexp rpexp pb_exp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpexp rpexp pb_exp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Endac dndac 0 nb_dac 0 1
 Vindac dndac rndac 0
-xrndac rndac nb_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrndac rndac nb_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .save v(nb_core) v(nb_cmfb) v(nb_out) v(pb_out) v(nb_exp) v(pb_exp) v(nb_dac) v(vcmref) v(iptat) v(vdd) v(tkelvin)
 .save v(xbias.wid1_s) v(xbias.wid2_s)

@@ -226,7 +226,8 @@ def results_table(run):
     """The sign-off's table with each row's name, margin and source."""
     by_about = specs()
     lines = [f"<!-- {STAMP}, from {run}/spec/table.md; do not edit between the markers -->", "",
-             "| row | limit | worst | unit | where | margin | status | from |", "|---|---|---|---|---|---|---|---|"]
+             "| row | limit | worst | unit | where | margin | status | from | run |",
+             "|---|---|---|---|---|---|---|---|---|"]
     table = need(run / "spec/table.md").read_text().splitlines()
     seen = 0
     for line in table[2:]:
@@ -248,7 +249,8 @@ def results_table(run):
                   else "transistors: core and cmfb extracted, other blocks schematic")
         if spec["figure"].startswith("model.law_"):
             source = "model fitted to the transistors"
-        lines.append(f"| {spec['name']} | {limit} | {worst} | {unit} | {where} | {margin} | {status} | {source} |")
+        lines.append(f"| {spec['name']} | {limit} | {worst} | {unit} | {where} | {margin} | {status} | {source} "
+                     f"| signoff run signoff/emevga.toml, bench {spec['figure'].split('.')[0]} |")
         seen += 1
     if seen == 0:
         raise DatasheetError(f"{run}/spec/table.md: no rows")
@@ -340,7 +342,8 @@ def other_figures(run, gds):
 def model_parameters(run):
     names = [("gain_pivot_db", "dB"), ("vpivot_v", "V"), ("slope_db_v", "dB/V"), ("bow_db_v2", "dB/V2"),
              ("cubic_db_v3", "dB/V3"), ("ceiling_db", "dB"), ("knee_per_db", "1/dB"), ("intercept_step_db", "dB"),
-             ("slope_step_pct", "%"), ("f1_mhz", "MHz"), ("f2_mhz", "MHz"), ("vsat_mv", "mV"), ("vocm_v", "V"),
+             ("slope_step_pct", "%"), ("slope_icpt_step_pct", "%"), ("f1_mhz", "MHz"), ("f2_mhz", "MHz"),
+             ("vsat_mv", "mV"), ("vin_sat_mv", "mV"), ("ip1db_lo_mvpp", "mVpp"), ("model_ip1db_lo_mvpp", "mVpp"), ("vocm_v", "V"),
              ("tau_ctrl_us", "us"), ("gain_err_db", "dB")]
     lines = [f"<!-- {STAMP}, from {run}/spec/model; do not edit between the markers -->", "",
              "| parameter | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
@@ -350,8 +353,9 @@ def model_parameters(run):
     return "\n".join(lines)
 
 
-def write_section(doc, key, table):
-    path = need(doc / "datasheet.md")
+def write_section(path, key, table):
+    """Replace the text between the markers <!-- key: begin --> and <!-- key: end --> of a file."""
+    path = need(path)
     text = path.read_text()
     begin, end = f"<!-- {key}: begin -->", f"<!-- {key}: end -->"
     if text.count(begin) != 1 or text.count(end) != 1:
@@ -367,6 +371,7 @@ def main(argv=None):
     parser.add_argument("--records", default="build/records")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--gds", default="build/layout/core.gds")
+    parser.add_argument("--readme", default="README.md", help="the README, whose results table is the datasheet's")
     args = parser.parse_args(argv)
     run, records, doc = Path(args.run), Path(args.records), Path(args.doc)
     try:
@@ -375,9 +380,11 @@ def main(argv=None):
         plot_dies(run, doc)
         plot_response(run, doc)
         plot_compression(run, doc)
-        write_section(doc, "results", results_table(run))
-        write_section(doc, "figures", other_figures(run, Path(args.gds)))
-        write_section(doc, "model", model_parameters(run))
+        results = results_table(run)
+        write_section(doc / "datasheet.md", "results", results)
+        write_section(doc / "datasheet.md", "figures", other_figures(run, Path(args.gds)))
+        write_section(doc / "datasheet.md", "model", model_parameters(run))
+        write_section(Path(args.readme), "results", results)
     except (DatasheetError, RecordError, MeasureError, modelfit.FitError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -2,10 +2,10 @@
 
 At 27 C and 1.8 V it measures the gain at the control end points, sets the
 slope code, measures again (raising the slope code while the range is under
-40.45 dB), sets the intercept code so that the largest and smallest errors of
+the range floor, RANGE_FLOOR_DB), sets the intercept code so that the largest and smallest errors of
 the law over 0.3..1.1 V are centred, and repeats both solutions at the new
 codes until they hold. Of the pairs of codes it ends a round on, it keeps the
-one of least law error among those whose range reaches 40.45 dB. It then
+one of least law error among those whose range reaches the floor. It then
 prints the codes and the residual law.
 
     python3 -m emevga.trim --table FILE      gains from a table (ci, cs, vctrl, gain_db)
@@ -34,9 +34,17 @@ PIVOT = 0.7
 
 CI_MID, CI_MAX, CI_STEP_DB = 16, 31, 0.5
 CS_MID, CS_MAX, CS_STEP = 8, 15, 0.02
-# The range floor covers the slope's fall at -20 C and 1.7 V with the codes held (up to -0.94 %
-# at the corners, sign-off trim bench): 40.45 dB x 0.9906 = 40.07 dB against the 40 dB row.
-RANGE_FLOOR_DB = 40.45
+# The range floor (design review, R19): a die kept at the floor must still read 40 dB with its codes held at
+# -20 C and 1.7 V, through a tester whose gain readings repeat within +-0.05 dB a point.
+RANGE_LIMIT_DB = 40.0
+# the cold-end allowance: the largest fall of a kept range from 27 C and 1.8 V to -20 C and 1.7 V over twenty
+# mismatch dies at tt (the held_codes_range row's dies, trimmed with a 40.45 dB floor: 0.04 to 0.51 dB, the fall
+# growing with the slope code, 0.04 to 0.13 dB at code 6, 0.22 to 0.34 at 7, 0.44 to 0.51 at 8, 0.38 at 9),
+# rounded up to 0.55 dB for the dies that a higher floor moves up a code
+COLD_ALLOWANCE_DB = 0.55
+REPEATABILITY_DB = 0.05
+# a range is two readings: RANGE_FLOOR_DB = 40 + COLD_ALLOWANCE_DB + 2 x 0.05
+RANGE_FLOOR_DB = round(RANGE_LIMIT_DB + COLD_ALLOWANCE_DB + 2 * REPEATABILITY_DB, 3)
 LAW_LIMIT_DB = 1.0
 MAX_ROUNDS = 6
 
