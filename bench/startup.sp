@@ -2,6 +2,7 @@
 .include ip/emevga.spice
 
 * bench/macro.inc's drive, but with vref and the PTAT current on ramps: macro.inc holds them at their values from t = 0
+* vctrl 0.7 V when run alone; the sign-off rows set it to 0.3 and 1.1 V, the two ends of the law
 .param vctrl=0.7 ci=16 cs=8
 
 * SUPPLY, REFERENCE AND PTAT RAMPS: 5 us from t = 0; op and ac see the dc values

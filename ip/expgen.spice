@@ -354,8 +354,14 @@ xsteer_r1 level_hold vr vss sky130_fd_pr__res_high_po w=0.69 l=21.64
 * LEVEL BUFFER
 * five-transistor follower from nb: sinks or sources the difference of the two I_e paths at the midpoint;
 * the quad gates on vc and vr, about 40 pF each, through the halves make its dominant pole
-xbuf_tail1 buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two nb units, 5 uA
+xbuf_tail1 buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six nb units, 15 uA: at start-up the output
+* slews the quads' gates (about 80 pF) with this current; with two units the gain took 22.3 us to settle at ss_cold
+* (startup bench, vctrl 0.3 V), with six 12.6 us
 xbuf_tail2 buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_tail3 buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_tail4 buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_tail5 buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_tail6 buf_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf_ref1 buf_mirror level buf_tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbuf_ref2 buf_mirror level buf_tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbuf_sense1 level_hold level_sense buf_tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

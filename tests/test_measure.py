@@ -448,13 +448,20 @@ def test_startup_bench_holds_the_gain_to_the_operating_point(tmp_path, capsys):
     assert result["gain_end_normal_db"] == pytest.approx(34.0, abs=0.01)
 
 
-@pytest.mark.parametrize("damage", ["no_late", "garbled", "short_late", "ac_frequency", "no_op"])
+@pytest.mark.parametrize("damage", ["no_normal", "no_late", "no_ac", "garbled", "garbled_late", "short_late",
+                                    "ac_frequency", "no_op"])
 def test_startup_bench_fails_on_a_missing_garbled_or_short_run(tmp_path, capsys, damage):
     write_startup(tmp_path, (2e-6, 0.6e-6, 0.5e-6), (2e-6, 0.6e-6, 0.5e-6))
-    if damage == "no_late":
+    if damage == "no_normal":
+        (tmp_path / "startup.dat").unlink()
+    elif damage == "no_late":
         (tmp_path / "startup_late.dat").unlink()
+    elif damage == "no_ac":
+        (tmp_path / "startup_ac.dat").unlink()
     elif damage == "garbled":
         shutil.copy(CASES / "startup_garbled.dat", tmp_path / "startup.dat")
+    elif damage == "garbled_late":
+        shutil.copy(CASES / "startup_garbled.dat", tmp_path / "startup_late.dat")
     elif damage == "short_late":
         # ends at 30 us: settled by then, but short of the record's 50 us
         write_startup_run(tmp_path / "startup_late.dat", 15e-6, 30e-6, 2e-6, 0.6e-6, 0.5e-6)

@@ -6,27 +6,42 @@ It takes a differential input at 0.9 V common mode, drives 0.5 pF a side at 0.9 
 -20 to 85 C. A 5-bit intercept trim and a 4-bit slope trim are set once per die by the production trim procedure in
 `python/emevga/trim.py`. Every block is a transistor circuit of the sky130A kit.
 
-## Block diagram and pins
+## Block diagram
 
-The datasheet (in doc/) gives the block diagram, the pins, the operating conditions, the trim procedure, every row's
-result with its margin and source, the plots of the law, the response and the compression, and the Verilog-A model
-with its fitted parameters. Its tables and plots are generated from a sign-off run by `make datasheet`.
+```
+ inp/inn ---> core: lvt input pair, res_high_po degeneration; steering quads -----> outstage: degenerated ---> outp/outn
+ (0.9 V CM)   split its current between the loads (vc) and across (vr)     |      NMOS pair, +15 dB    0.5 pF a side
+                                  ^ vcmfb                                   |
+                                  +------ cmfb: sense pairs against vcmref, current compare, Miller-compensated stage
+ vctrl, vref ---> expgen: control current into a held pivot, translinear gain cell on a UT/R tail, exponential
+                  pair against a quad-finger replica; Vc - Vr = I_e R, midpoint held by a buffer ---> vc, vr
+ d_int[4:0], d_slp[3:0] ---> trimdac: binary current DAC on the UT/R line into expgen
+ iptat (10 uA PTAT) ---> bias: a mirror line a block; a UT/R line from two Widlar stages; vcmref
+```
+
+The gain is the input pair's degenerated transconductance, times the share x of its signal current that the quads
+send to the loads, times the output stage's +15 dB; expgen makes x grow exponentially with Vctrl. The datasheet
+(doc/datasheet.md) gives the pins, the operating conditions, the trim procedure, the plots and the Verilog-A model.
 
 ## Results
 
-From `signoff run signoff/emevga.toml` of this revision: the core and its CMFB are drawn (`layout/core.py`) and
-simulated from their extraction (capacitance only); bias, expgen, trimdac and outstage from their schematics. Every
-binding row is met at every corner: gain range 40.69 dB worst (tt), law error after trim 0.66 dB worst at 27 C
-and 1.8 V and 0.87 dB over the ten mismatch dies, 1.56 dB with the codes held over supply and temperature, bandwidth
-3.99 MHz at +35 dB, output 1 dB compression 1708 mVpp, CMFB and generator loops 83.2 and 55.3 deg of phase margin,
-0.69 mW at tt, start-up 12.6 us, and the Verilog-A model within 0.13 dB of the transistors at the five control points.
-The stretch row db_linear_range is missed (35 dB at ss_hot). The run ends SIGNOFF PASS; the design figures not yet
-met stand in `signoff/pending`, each with its best figure and its recorded attempts. `signoff run signoff/core.toml` checks the drawn core and cmfb on their own: DRC in Magic
-and KLayout, LVS, extraction, the CMFB's phase margin on the extracted core and CMFB alone, and the planted layout
-fault. How each block got its sizes, what failed on the way and each block's headroom at the extreme corners and the
-crossings are in the design notes; the design review's findings and the runs that cover them are in the review
-table. Records too long for the sign-off (the law in 10 mV steps, the gain step) run on the model with `make
-records`.
+From `signoff run signoff/emevga.toml` of this revision, the run that CI makes: the core and its CMFB are drawn
+(`layout/core.py`, with dummy fingers at the ends of every matched row) and simulated from their extraction
+(capacitance only); bias, expgen, trimdac and outstage from their schematics; model rows compare the Verilog-A model
+with those transistors. Rows marked stretch gate nothing; held_codes_range and held_codes_law (twenty mismatch dies
+trimmed at 27 C and 1.8 V, read with their codes held at -20 C and 1.7 V), startup_gain, trim_reach_slope and
+trim_reach_intercept are the project's own rows. Only SIGNOFF PASS, the run's last line, is signed off; what is not
+met stands in `signoff/pending`, each row with its best figure and its recorded attempts. The table is written by
+`make datasheet` from the run's table, as the datasheet's is.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+`signoff run signoff/core.toml` checks the drawn core and cmfb on their own: DRC in Magic and KLayout, LVS,
+extraction, the CMFB's phase margin on the extracted core and CMFB alone, and the planted layout fault. How each
+block got its sizes, what failed on the way and each block's headroom at the extreme corners and the crossings are
+in the design notes; the design review's findings and the runs that cover them are in the review table. Records too
+long for the sign-off (the law in 10 mV steps, the gain step) run on the model with `make records`.
 
 ## Using the repository
 

@@ -391,6 +391,80 @@ die lands just over or just under the floor decides between 55 and 24 dB. The fl
 ss_cold), and a finer slope step is not the specification's trim. The present design, without the counter, reads
 35 dB at ss_hot, the better figure under the present floor.
 
+## Held codes on every die
+
+A die is trimmed once, at 27 C and 1.8 V, and keeps its codes over -20 to 85 C and 1.7 to 1.9 V. On mismatched dies
+at tt, trimmed so and read at -20 C and 1.7 V, one die of twenty fell to 39.71 dB of range, under the 40 dB row, and
+the fall grew with the slope code the die took (design review, R19 and R24). The cause is the untrimmed slope's
+spread: a die's slope error is born of weak-inversion mismatch and grows about as 1/T, while the slope code's
+current shares the gain-cell tail's UT/R law, so a code that cancels e at 27 C leaves about e (300/253 - 1) at -20 C.
+
+The slope bench (bench/blocks/expgen_slope.sp: 20 log10 of Vc - Vr over 0.3 to 1.1 V at mid codes, at -20, 27 and
+85 C; bias, trimdac and expgen schematics, quad gates as 40 pF a side) over 30 mismatch samples at tt
+(`signoff sim bench/blocks/blocks.toml expgen_slope --schematic --corner tt --samples 30 --seed 1`):
+
+| | before | after |
+|---|---|---|
+| untrimmed slope at 27 C (dB/V) | 46.77 to 54.13, sigma 2.35 | 49.57 to 52.15, sigma 0.655 |
+| slope at -20 C against 27 C (%) | -1.72 to +1.41, sigma 0.975 | -0.14 to +0.75, sigma 0.214 |
+| slope at 85 C against 27 C (%) | -0.65 to +2.01, sigma 0.833 | +0.41 to +1.21, sigma 0.188 |
+
+Which devices set it: +1 mV in series with the gates of one group (a copy of the tree a group, nominal die, same
+bench), times the group's Pelgrom sigma (A_VT 3.356 mV um for nfet_01v8, 5.856 for pfet_01v8, 10.89 for
+pfet_01v8_lvt), gives each group's share of the slope's sigma. At the first sizes the largest were (sensitivity measured at the
+new sizes, sigma of the old ones) the pb_exp mirror (xdiode_pbexp against xptat_source, pfet W 4 L 2, 2.3 %), the
+nptat mirror (xptat_diode against xtail_sink1, nfet W 1 L 2, 2.4 %), the second Widlar stage's PMOS mirror (W 2 L 2,
+1.3 %), and the gain cell's copy of I1 against its input diodes (pfet_01v8_lvt, 0.8 % a side); the sensitivities of
+the mirrors fall from -20 to 85 C by a factor of 1.5, the gain cell's by 1.2. With the first two mirrors enlarged
+(pfet W 16 L 8, nfet W 6 L 12), at tt:
+
+| group (after) | %/mV at -20 / 27 / 85 C | sigma of its offset (mV) | share at 27 / -20 C (%) |
+|---|---|---|---|
+| gain cell input diodes / copies (8 fingers) | -2.37 / -2.12 / -1.93, +2.23 / +2.01 / +1.83 | 0.383 | 0.81 / 0.91, 0.77 / 0.85 |
+| xdiode_pbexp (W 16 L 8) | -1.04 / -0.85 / -0.69 | 0.518 | 0.44 / 0.54 |
+| xptat_source (W 16 L 8) | +0.86 / +0.71 / +0.57 | 0.518 | 0.37 / 0.45 |
+| xwid2_a (two W 20 L 1) | +0.86 / +0.71 / +0.57 | 0.531 | 0.38 / 0.46 |
+| xptat_diode, xtail_sink1 (W 6 L 12) | +-0.88 / 0.71 / 0.56 | 0.396 | 0.28 / 0.35 each |
+| tail mirror, four a side | -1.32 / -1.09 / -0.89 | 0.259 | 0.28 / 0.34 each side |
+| slope DAC's reference pair, nb_dac diode | about 0.13 / 0.11 / 0.09 | 2.07, 2.37 | 0.24 / 0.29 each |
+| control resistor, input sinks, Widlar resistors | -0.99, -0.21, -0.60 % per % | under 0.2 % | under 0.1 |
+
+The sizes now: every pb_exp unit (xdiode_pbexp, xpout, xpdac, xptat_source, xcounter1/2) pfet W 24 L 12, the same W/L
+and Vsg as W 4 L 2 (build/gmid/pfet_01v8.csv); the nptat pair and the nb_dac line nfet W 8 L 16; the Widlar PMOS mirror
+W 16 L 8; the second Widlar pair four fingers against 32; the tail mirror eight a side; the slope DAC's units W 4 L 8;
+trimdac's reference pair W 16 L 8 and its sink W 8 L 16; the gain cell twelve input, copy and sum fingers. Headroom
+stays positive at the crossings (bias_headroom and expgen_headroom: 126 / 172 mV least in bias, 79 / 55 mV least in
+expgen at ss_lowrc / ff_highrc, the slope DAC's output units least at ff_highrc); the lines match within -1.13 to
++0.47 % (bias_lines at tt and the four crossings); a control step settles in 3.55 / 4.18 us at tt, 4.45 / 4.92 us at
+ss_hot and 3.56 / 3.88 us at ff_hot (expgen_step).
+
+The temperature curve moved with the sizes, and was set again (expgen_slope, nominal die, 1.8 V; -20 / 85 C
+against 27 C):
+
+| attempt | tt | ss | ff |
+|---|---|---|---|
+| first sizes, gain cell 8 fingers, n-diffusion 42.0 | -0.03 / +0.55 | | |
+| mirrors enlarged, gain cell 8 fingers, n-diffusion 42.0 | -0.65 / +1.07 | -1.00 / +1.95 | -0.31 / -0.77 |
+| gain cell 16 fingers, n-diffusion 45.6 (first mirror sizes) | +0.89 / +0.35 | +0.20 / +1.76 | +1.54 / -3.10 |
+| gain cell 12 fingers, n-diffusion 44.2 (kept) | +0.13 / +0.96 | -0.38 / +2.09 | +0.58 / -1.64 |
+
+More input fingers lower the input diodes' density against the output pairs', which tilts the curve up when cold
+and down when hot at every process; the n-diffusion tilts it the other way. In the macro the core adds its own tilt:
+the nominal die trimmed at 27 C and 1.8 V reads 40.64 dB of range there and 40.33 dB at -20 C and 1.7 V (tt), 41.17
+and 40.71 dB on the ss process at -20 C, 41.10 and 40.91 dB on the ff process at 85 C (trim bench, schematic). Every
+knob tilts the three processes together, so the fall at the cold end is not gone: the slope-drift line of the plan
+(0 to +3 %) stays open (signoff/pending).
+
+Twenty mismatched dies at tt (the held_codes rows' dies, trim bench, schematic, trimmed with the 40.45 dB floor of
+the last revision, `signoff sim signoff/emevga.toml trim --corner tt --samples 20 --at temp=-20 --at vdd=1.7
+--schematic`): slope codes 6 to 9 (4 to 11 before), kept ranges 40.60 to 41.39 dB, law error at 27 C 0.38 to 0.86
+dB; at -20 C and 1.7 V 40.18 to 41.17 dB of range and 0.50 to 1.11 dB of law error. The range fell 0.04 to 0.13 dB
+at code 6, 0.22 to 0.34 dB at code 7, 0.44 to 0.51 dB at code 8 and 0.38 dB at code 9. The tester's floor follows
+from it (python/emevga/trim.py): 40 dB + 0.55 dB of cold allowance (0.51 dB rounded up for the dies that a higher
+floor moves up a code) + 2 x 0.05 dB of tester repeatability (two readings a range) = 40.65 dB. A pytest die read
+with seeded +-0.05 dB noise on every gain keeps a pair whose noise-free range clears 40.55 dB, and one whose
+noise-free range stays 0.11 dB under the floor is rejected.
+
 ## Layout of the core and its CMFB
 
 layout/core.py draws both cells into one GDS (`make layout`); doc/layout.png is rendered from it by layout/png.py.
