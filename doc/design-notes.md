@@ -168,6 +168,15 @@ res_high_po and gm R_L and gm R_S hold over the resistor corner and temperature;
 The PMOS sources and the NMOS tails (twelve units a side) are both mirrored inside the block from that one nb unit, so
 the output common mode depends only on a local ratio. The block does not use its pb pin.
 
+Resistors at a kit width (design review, R20): the degeneration and load units went from W 1 L 5.5 to W 1.41 L 8.2
+(2.17 kOhm at tt, within 0.2 % of the old unit over the resistor corners and -20 to 85 C; the contact head is fixed,
+so L does not scale as W) and the drain-matching resistor to W 1.41 L 94.95 (22 kOhm). The block benches at tt,
+ss_cold, ff_hot, ss_lowrc and ff_highrc, with the bias block before the mirror resizing, gave the table below within
+0.02 dB, 0.05 MHz, 0.1 mV and 5 mVpp. With the resized pb_exp mirror (W 24 L 12) feeding nb_out, the gain reads
+0.05 to 0.11 dB lower (14.70 dB at ss_lowrc), P1dB 1692 mVpp least, and the block's start-up 1.0 to 2.0 us longer
+(7.24 us at tt, 8.93 us at ss_cold); all inside the block's budget. At the supply crossings: 15.02 dB, 12.88 MHz,
+9.30 us at ss_cold 1.9 V; 14.96 dB, 15.54 MHz, 6.65 us at ff_hot 1.7 V; least headroom the tail's 0.199 V.
+
 Figures (bench/blocks/outstage_ac.sp, outstage_p1db.sp, outstage_startup.sp; 0.5 pF a side, 60 kOhm source a side;
 schematic):
 
@@ -473,11 +482,19 @@ shared diffusion, cascode and cross fingers alternating, the rows forward, rever
 device has its centroid at the array centre; tails and PMOS sources are drain-sharing pairs A B B A; load and
 degeneration units are A B B A with a dummy at each end (tied to vss). NMOS groups and resistors sit in p+ tap rings,
 PMOS in n-wells with n+ rings. Wiring runs met1 stubs to met2 tracks to met3 trunks, with equal track lengths on
-matched nets; every port is labelled on met3. Areas: core 30665 um2, cmfb 7775 um2 (5680 um2 with the 3.2 pF
-capacitor); extracted wiring 1543 fF and 672 fF. `signoff run signoff/core.toml`: DRC clean in Magic and KLayout, LVS
-matched (184 and 50 devices), the coreloop row met at 79.4 to 95.6 deg, and the planted fault (a cross finger's drain on the same-side output) caught
-by LVS. The MOS arrays carry no dummy fingers; extraction puts 77 fF between dp and dn and about 260 fF of wiring on
-each core output, which the macro rows now include.
+matched nets; every port is labelled on met3. Every matched MOS row has a dummy finger at both ends (design review,
+R21), and each row's pattern is mirrored so that each side takes one edge: tails pnnp x 5 + nppn x 5, the input pair
+abba abba baab baab, the PMOS sources pnnp x 2 + nppn x 2, each quad row's end fingers one of each side (dummies with
+gate and source on vss, sharing the end drain), the CMFB's sense pairs, tails, turn mirror, sense loads and pgate
+mirror. A dummy's gate and outer side on the ring's supply run in met1 straight onto the ring. Areas: core 36315 um2
+(236.8 x 153.3 um; 30665 without dummies, most of the rise the quad rows' two L 20 fingers), cmfb 8659 um2 (7775);
+extracted wiring 1702 fF and 736 fF. `signoff run signoff/core.toml`: DRC clean in Magic and KLayout, LVS matched
+(198 and 61 devices), the coreloop row met at 78.1 deg least (79.5 without dummies: the dummies' drain capacitance on
+outp and outn), and the planted fault (a cross finger's drain on the same-side output) caught by LVS. The offset
+bench at tt on the extracted core reads 0.99 mV sigma at the input over 30 samples (1.07 without dummies; the draws
+differ once the device count changes, and a 30-sample sigma is good to about 13 %); the function bench is unchanged
+(0.212 dB, 3.27 / 4.23 us). Edge effects themselves (diffusion length, well proximity) are not in the models, so the
+offset bench can only show that nothing got worse.
 
 Design failures:
 
@@ -489,6 +506,38 @@ Design failures:
   group has 2 um of clearance.
 - Magic read the first tap contact 0.3 um from a ring corner as bare tap (licon.1); column contacts start 0.8 um in.
 - The rpm around the 0.69 um nulling resistor was narrower than 1.27 um (rpm.1a); it is widened to 1.27 um.
+- With the dummies, a vss track added below each quad row moved the tap ring 0.6 um further from the 24.5 um wide
+  diffusion, and Magic found 36 LU.2 errors (n-diffusion over 15 um from a p-tap) in the middle of every quad
+  source/drain strip. The dummies' gate and outer side now run in met1 onto the ring, and the extra tracks are gone.
+
+## The model judged off its fit points
+
+The Verilog-A model's law was fitted at 0.2 to 1.2 V in 0.1 V steps, so model_agree read the fit's own residual at
+its five points (design review, R18). The fit now reads 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.3 and 1.4 V at mid codes and
+0.4 and 1.0 V at codes 8/8, 24/8, 16/4 and 16/12, by bounded least squares (scipy.optimize.least_squares); model_agree
+judges 0.3, 0.5, 0.7, 0.9 and 1.1 V at mid codes and at the code pairs 1/1 and 30/14, none of them fitted (the fit
+raises if a judged point is among its points). The model gained an input stage, vin_sat tanh(vd / vin_sat), sized
+from the transistors' input 1 dB compression at 0.3 V: 454 mVpp at tt (model 452), 387 at ss_cold (385), 533 at
+ff_hot (530) (model bench, extracted core and cmfb). A planted fault (tests/faults/model_bend_between_fit_points.patch,
+a 1 dB bump at 0.5 V that is zero at 0.4 and 0.6 V) leaves the fit and the trim-reach rows as they were and reads
+1.09 dB against model_agree's 0.5 dB at tt (caught).
+
+Design failure: the first judged run read 0.448 dB at codes 1/1 and 0.9 V against 0.179 dB at mid codes. The slope
+step had been fitted from 0.3 and 1.1 V at 16/12, and 1.1 V sits in the ceiling's knee, so the step read 2.02 % a
+code where the code moves the slope 1.87 to 1.93 %; and the intercept code also moves the slope (+1.7 % at ci 1,
+-1.0 % at ci 30). The coded points moved under the knee (0.4 and 1.0 V) and the law gained a slope_icpt_step term:
+0.25 dB at 1/1 at tt. The knee parameter still ends on its upper bound at tt and ff_hot.
+
+## Start-up on ramped references
+
+The start-up bench ramps vdd, vref (through 100 Ohm) and the PTAT current together over 5 us, then again with the
+PTAT ramp 10 us late, and prints beside the common modes the time until the gain at 1 MHz (and Vc - Vr) is within
+0.5 dB of the operating point's; the own row startup_gain holds it to 20 us at vctrl 0.3 and 1.1 V. The macro comes
+up in both cases at every corner run. Design failure: at ss_cold and 0.3 V the gain took 22.3 us (row missed). The
+level buffer that holds the midpoint of vc and vr can pull its output up with no more than its tail current, two nb
+units (4 to 5 uA at ss_cold), into about 80 pF of quad gates: its output climbed 60 mV/us while the core's output
+common mode sat near 0.27 V. Six nb units (15 uA, 18 uW more) bring it to 12.6 us at ss_cold and 8.8 us at ff_cold
+(startup bench, extracted core and cmfb); the level loop's phase margin rose from 105.7 to 132.2 deg at tt.
 
 ## Crossings
 
