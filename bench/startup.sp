@@ -70,13 +70,13 @@ wrdata startup_ac.dat vin_re vin_im vout_re vout_im
 destroy all
 set keep = ( v(inp) v(inn) v(outp) v(outn) v(xdut.xmacro.coutp) v(xdut.xmacro.coutn) v(xdut.xmacro.vcmref) v(xdut.xmacro.vc) v(xdut.xmacro.vr) )
 * NORMAL: everything rises together
-tran 5n 40u
+tran 10n 40u
 linearize $keep
 wrdata startup.dat $keep
 destroy all
 * LATE PTAT: its ramp starts 10 us after the supply's
 alter @vptat[pwl] = [ 0 0 10u 0 15u 1 ]
-tran 5n 50u
+tran 10n 50u
 linearize $keep
 wrdata startup_late.dat $keep
 .endc

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R10), a second round read the plan again (S1 to S3), and
-the first landed circuit and its revised steering were reviewed with simulation figures (R11 to R17). Each finding
+the first landed circuit and its revised steering were reviewed with simulation figures (R11 to R17), and the
+signed-off macro and the plan beyond the specification were reviewed again (R18 to R28; R26 to R28 are planned and
+not yet built). Each finding
 was checked against the circuit and procedure as built, with the shortest run that shows it. Figures come from
 ``signoff run signoff/emevga.toml`` at the locked corners, with the core and its CMFB extracted from their layout
 and the other blocks simulated from their schematics, unless a block bench or pytest is named.
@@ -144,3 +146,76 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - bench/blocks/outstage_ac.sp, cmfb_loop.sp, expgen_headroom.sp at ss_lowrc and ff_highrc and with
        --at vdd at ss_cold and ff_hot
      - 14.81 to 15.30 dB; 0.44; 59.0 mV (met); the macro's rows were not run at the crossings
+   * - R18. The model was judged at the points it was fitted at, and compressed only at its output (about 3 Vpp of
+       input at -5 dB where the transistors compress at 0.35 to 0.53 Vpp).
+     - Medium
+     - Fit at 0.2, 0.4, ... 1.2, 1.3, 1.4 V and coded points under the knee, by bounded least squares; judged at 0.3
+       to 1.1 V at mid codes and at codes 1/1 and 30/14; an input stage vin_sat tanh(vd / vin_sat) from the
+       transistors' input P1dB at 0.3 V.
+     - model_agree; planted fault model_bend_between_fit_points (fails = spec:model_agree); pytest test_modelfit
+     - @MODEL@
+   * - R19. The range floor had no guard band for a die with its codes held: one of twenty dies read 39.71 dB at
+       -20 C and 1.7 V.
+     - High
+     - Own rows held_codes_range and held_codes_law on twenty dies; the tester's floor is 40 dB + 0.55 dB of cold
+       allowance (their largest fall, 0.51 dB, rounded up) + 2 x 0.05 dB of tester repeatability = 40.65 dB.
+     - held_codes_range, held_codes_law (trim bench, 20 samples at -20 C and 1.7 V); pytest NoisyDie
+     - @HELD@
+   * - R20. res_high_po drawn at widths the kit does not make (expgen 0.5 um, bias and outstage 1 um).
+     - Medium
+     - Every unit at 0.69, 1.41 or 2.85 um, lengths holding each unit's resistance; the scaling chains retuned
+       with the slope's temperature curve (n-diffusion units 44.2 long).
+     - pytest test_kit_widths; block benches at tt and the crossings; law_over_pvt, gain_range, trim_reach_slope
+     - no width off the kit (met); bias lines within -1.13 to +0.47 % and headroom 55 mV least at the crossings;
+       outstage within its budget; macro rows: @R20@
+   * - R21. The core's MOS rows had no dummies, and each row's ends were one side's.
+     - Medium
+     - A dummy finger at both ends of every matched row of core and cmfb, patterns mirrored so that each side takes
+       one edge.
+     - signoff run signoff/core.toml (DRC, LVS, coreloop, planted fault); offset bench at tt
+     - core.toml SIGNOFF PASS; 198 and 61 devices matched; offset 0.99 mV sigma at tt (1.07 before); areas 36315
+       and 8659 um2
+   * - R22. Start-up was shown with ideal references.
+     - Medium
+     - vref and the PTAT current ramp with the supply, a case with the PTAT current 10 us late; the gain within
+       0.5 dB at 0.3 and 1.1 V; the level buffer's tail from two nb units to six (22.3 to 12.6 us at ss_cold).
+     - startup and startup_gain (own row, 20 us) at every corner
+     - @STARTUP@
+   * - R23. The trimmed law had a process capability under one (0.98 over thirty dies).
+     - Medium
+     - The slope's mismatch cut (R24); the floor cannot come down while the held-code range falls at the cold end.
+     - thirty dies at tt, 27 C and 1.8 V, seed 2027 (trim bench, outside CI); law_after_trim_mc
+     - mean 0.668 dB, sigma 0.126 dB, worst 0.859 dB: 0.88 with the 40.65 dB floor; open (pending,
+       law_capability)
+   * - R24. A temperature-flat slope code would not hold the cold dies: a die's slope error grows as 1/T.
+     - High
+     - The devices that set the untrimmed slope, found by a +1 mV sensitivity sweep and sized down: the pb_exp and
+       nptat mirrors, the Widlar mirror and pair, the tail mirror, the DAC reference, the gain cell's copy mirror.
+     - bench/blocks/expgen_slope.sp over 30 seeds at -20, 27 and 85 C; held_codes rows
+     - slope sigma 2.35 to 0.655 dB/V (4.7 to 1.3 %); its cold drift's sigma 0.975 to 0.214 %; codes 6 to 9 over
+       twenty dies (4 to 11 before); the cold fall still 0.04 to 0.51 dB, growing with the code (slope_drift open)
+   * - R25. The capability target did not fit the range floor.
+     - Medium
+     - The floor follows the measured cold fall (40.65 dB); it can come down only once the held-code range stops
+       falling.
+     - held_codes rows; the thirty-die capability
+     - open with R23 and slope_drift
+   * - R26. One power-down state cannot give 100 nA and a 5 us wake.
+     - Planned
+     - Standby (bias, expgen, vc and vr kept; wake within 5 us) and off (every pin 100 nA or less; wake within
+       25 us, judged on gain too).
+     - planned: a power-down deck with the PTAT current from a transistor mirror
+     - not built
+   * - R27. The offset servo's corner and its settling are one pole.
+     - Planned
+     - A tracking corner of 5 kHz or less with a fast setting after each gain step; the injection point by
+       arithmetic; an area line per block.
+     - planned: a deck of 30 dB gain steps both ways on seeded three-sigma dies
+     - not built
+   * - R28. A 4 us AGC attack is faster than the control path (2.7 to 4.8 us to settle).
+     - Planned
+     - The control path to settle within 1.5 us before the AGC; attack budget 5 us; amplitudes in dB; the offset
+       servo frozen during the attack.
+     - planned: a deck of an LE preamble with a 30 dB input step; the loop broken at vctrl
+     - not built; the twelve-finger gain cell (R24) adds gate capacitance on that slow node: a control step now
+       settles in 3.55 / 4.18 us at tt and 4.45 / 4.92 us at ss_hot (expgen_step)

@@ -300,3 +300,43 @@ def test_noisy_tester_rejects_a_die_whose_true_range_stays_short(seed):
     assert span(die, 16, 15) == pytest.approx(RANGE_FLOOR_DB - 0.11)
     with pytest.raises(TrimError):
         trim.Tester(die, log=lambda line: None).run()
+
+
+LIN_GRID = [round(0.05 + 0.025 * k, 3) for k in range(53)]
+
+
+@pytest.mark.parametrize("bend, shift", [(3.0, 0.0), (6.0, 0.3), (9.0, -0.4), (2.0, 1.5), (12.0, 0.0)])
+def test_line_gains_read_the_whole_grid_s_range_with_half_the_points(bend, shift):
+    # a bowed law: the error grows as the square from 0.7 V, so each end crosses the tolerance once
+    def law(v):
+        return target(v) + shift - bend * (v - 0.7) ** 2
+
+    calls = []
+
+    def gain(v):
+        calls.append(v)
+        return law(v)
+
+    whole = lin_range(LIN_GRID, [law(v) for v in LIN_GRID])
+    assert lin_range(LIN_GRID, trim.line_gains(LIN_GRID, gain)) == pytest.approx(whole)
+    assert len(calls) <= 27 + 4
+
+
+def test_line_gains_measure_between_points_that_disagree():
+    # measured at 0.25, 0.3 and 0.35 V; 0.25 is outside and 0.3 inside, so 0.275 is measured too, while 0.325
+    # lies between two inside points and takes their mean
+    points = [0.25, 0.275, 0.3, 0.325, 0.35]
+    values = {0.25: target(0.25) + 3, 0.275: target(0.275) + 1.5, 0.3: target(0.3) + 0.5,
+              0.325: target(0.325), 0.35: target(0.35)}
+    measured = []
+    gains = trim.line_gains(points, lambda v: measured.append(v) or values[v])
+    assert measured == [0.25, 0.3, 0.35, 0.275]
+    assert lin_range(points, gains) == pytest.approx(lin_range(points, [values[v] for v in points]))
+
+
+def test_line_gains_pass_a_failed_measurement_on():
+    def broken(v):
+        raise TrimError(f"no gain at {v} V")
+
+    with pytest.raises(TrimError):
+        trim.line_gains(LIN_GRID, broken)

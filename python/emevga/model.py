@@ -303,9 +303,10 @@ def run(folder):
         macro = Bench(session).run(folder, "macro", log, transistors=True)
 
     law, fit_err = modelfit.fit_law(macro["rows"])
+    # a parameter on a bound is judged by the row model_fit_inside, so that the other figures still print
     stuck = modelfit.bounds_hit(law)
     if stuck:
-        raise FitError(f"the law fit ended on a bound: {', '.join(stuck)}")
+        print(f"model: the law fit ended on a bound: {', '.join(stuck)}", file=sys.stderr)
     f1, f2 = modelfit.poles(macro["bw_hz"], macro["phase_bw_deg"])
     params = modelfit.parameters(
         law, f1=f1, f2=f2, vsat=modelfit.vsat_from_p1db(macro["op1db_peak_v"]),
@@ -357,6 +358,7 @@ def run(folder):
         "intercept_step_db": law.intercept_step_db,
         "slope_step_pct": 100 * law.slope_step,
         "slope_icpt_step_pct": 100 * law.slope_icpt_step,
+        "law_bounds_hit": float(len(stuck)),
         "f1_mhz": f1 / 1e6,
         "f2_mhz": f2 / 1e6,
         "vsat_mv": 1e3 * params["vsat"],

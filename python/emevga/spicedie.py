@@ -2,7 +2,7 @@
 27 C and 1.8 V, then measured with its codes held at the run's temperature and
 supply (alterparam and reset keep the die's mismatch).
 
-    python3 -m emevga.spicedie [--report] [--limit DB]
+    python3 -m emevga.spicedie [--report] [--limit DB] [--law-only]
 
 It runs under the sign-off ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR,
 $SIGNOFF_TEMP, $SIGNOFF_VDD) from the repository's root, and exits as
@@ -21,7 +21,7 @@ from . import measure
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
 from .trim import (LAW_LIMIT_DB, LAW_POINTS, TRIM_TEMP, TRIM_VDD, VCTRL_HIGH, VCTRL_LOW, VCTRL_OVER, CI_MID, CS_MID,
-                   Tester, TrimError, lin_range, report, verdict)
+                   Tester, TrimError, lin_range, line_gains, report, verdict)
 
 GAIN_HZ = 10e3
 LIN_POINTS = [round(0.05 + 0.025 * k, 3) for k in range(53)]
@@ -103,7 +103,7 @@ class SpiceDie:
         return measure.bandwidth(frequency, magnitude) / 1e6
 
 
-def run_spice(limit, clip=False):
+def run_spice(limit, clip=False, law_only=False):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
@@ -136,10 +136,10 @@ def run_spice(limit, clip=False):
                 "gain_lo_db": untrimmed[0],
                 "gain_hi_db": untrimmed[1],
                 "gain_over_db": untrimmed[2],
-                "bw_mhz": die.bandwidth_mhz(VCTRL_HIGH),
             }
-            line_gains = [die.gain_db(point) for point in LIN_POINTS]
-            extra["lin_range_db"] = lin_range(LIN_POINTS, line_gains)
+            if not law_only:
+                extra["bw_mhz"] = die.bandwidth_mhz(VCTRL_HIGH)
+                extra["lin_range_db"] = lin_range(LIN_POINTS, line_gains(LIN_POINTS, die.gain_db))
             return report(tester, ci, cs, extra, limit, log)
         except (SpiceError, MeasureError) as error:
             raise TrimError(str(error)) from error
@@ -150,9 +150,11 @@ def main(argv=None):
     parser.add_argument("--report", action="store_true",
                         help="clip codes that are out of reach, print the figures and leave the limits to the sign-off")
     parser.add_argument("--limit", type=float, default=LAW_LIMIT_DB, help="largest law error of a good die (dB)")
+    parser.add_argument("--law-only", action="store_true",
+                        help="with the codes held, measure the law and its range alone (no bandwidth, no linear range)")
     args = parser.parse_args(argv)
     try:
-        passed = run_spice(args.limit, clip=args.report)
+        passed = run_spice(args.limit, clip=args.report, law_only=args.law_only)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -175,6 +175,30 @@ def lin_range(points, gains, tolerance=1.0):
     return best
 
 
+def line_gains(points, gain, tolerance=1.0):
+    """Gains over `points` (a fine grid) for lin_range, measured at every other point and at the points between
+    two measured ones that disagree on whether they lie within the tolerance of the target; a point between two
+    that agree takes their mean. On a law that crosses the tolerance at most once between two measured points,
+    lin_range reads the same as on the whole grid, for about half the measurements."""
+    gains = [None] * len(points)
+    for index in range(0, len(points), 2):
+        gains[index] = gain(points[index])
+    if len(points) % 2 == 0:
+        gains[-1] = gain(points[-1])
+
+    def inside(index):
+        return abs(gains[index] - target(points[index])) <= tolerance
+
+    for index in range(1, len(points) - 1, 2):
+        if gains[index] is not None:
+            continue
+        if inside(index - 1) != inside(index + 1):
+            gains[index] = gain(points[index])
+        else:
+            gains[index] = (gains[index - 1] + gains[index + 1]) / 2
+    return gains
+
+
 class TableDie:
     """Gains read from a CSV table with columns ci, cs, vctrl, gain_db."""
 
