@@ -153,21 +153,24 @@ and the other blocks simulated from their schematics, unless a block bench or py
        to 1.1 V at mid codes and at codes 1/1 and 30/14; an input stage vin_sat tanh(vd / vin_sat) from the
        transistors' input P1dB at 0.3 V.
      - model_agree; planted fault model_bend_between_fit_points (fails = spec:model_agree); pytest test_modelfit
-     - @MODEL@
+     - model_agree 0.37 dB worst (ss_hot) off the fit points (met); the planted bend caught (faults check);
+       model_fit_inside 0 at every corner; input P1dB at 0.3 V 349 to 532 mVpp over the corners, the model within
+       2.2 mVpp
    * - R19. The range floor had no guard band for a die with its codes held: one of twenty dies read 39.71 dB at
        -20 C and 1.7 V.
      - High
      - Own rows held_codes_range and held_codes_law on twenty dies; the tester's floor is 40 dB + 0.55 dB of cold
        allowance (their largest fall, 0.51 dB, rounded up) + 2 x 0.05 dB of tester repeatability = 40.65 dB.
      - held_codes_range, held_codes_law (trim bench, 20 samples at -20 C and 1.7 V); pytest NoisyDie
-     - @HELD@
+     - held_codes_range 40.36 dB least (met, +0.36 dB), held_codes_law 1.49 dB worst (met); gain_range 40.71 dB
+       (ss_cold)
    * - R20. res_high_po drawn at widths the kit does not make (expgen 0.5 um, bias and outstage 1 um).
      - Medium
      - Every unit at 0.69, 1.41 or 2.85 um, lengths holding each unit's resistance; the scaling chains retuned
        with the slope's temperature curve (n-diffusion units 44.2 long).
      - pytest test_kit_widths; block benches at tt and the crossings; law_over_pvt, gain_range, trim_reach_slope
      - no width off the kit (met); bias lines within -1.13 to +0.47 % and headroom 55 mV least at the crossings;
-       outstage within its budget; macro rows: @R20@
+       outstage within its budget; macro rows: gain_range 40.71 dB, law_over_pvt 1.70 dB, trim_reach_slope 49.7 to 53.2 dB/V (met)
    * - R21. The core's MOS rows had no dummies, and each row's ends were one side's.
      - Medium
      - A dummy finger at both ends of every matched row of core and cmfb, patterns mirrored so that each side takes
@@ -180,7 +183,8 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - vref and the PTAT current ramp with the supply, a case with the PTAT current 10 us late; the gain within
        0.5 dB at 0.3 and 1.1 V; the level buffer's tail from two nb units to six (22.3 to 12.6 us at ss_cold).
      - startup and startup_gain (own row, 20 us) at every corner
-     - @STARTUP@
+     - startup 8.63 us and startup_gain 12.64 us worst (ss_cold, 1.1 V; met); the macro comes up in both cases at
+       every corner
    * - R23. The trimmed law had a process capability under one (0.98 over thirty dies).
      - Medium
      - The slope's mismatch cut (R24); the floor cannot come down while the held-code range falls at the cold end.

@@ -298,7 +298,7 @@ Design failures:
   and neither cascodes nor density close that. The tester's range floor absorbs the fall instead: gain_range holds at
   40.69 dB or more at the corners, and with the codes held the least range over the law grid is 40.39 dB (tt, -20 C,
   1.7 V; signoff run). With the earlier floor of 40.3 dB the ss die kept slope code 8 at 40.34 dB and read 39.95 dB at
-  ss_cold: the floor went to 40.45 dB (40.45 x 0.9906 = 40.07 dB).
+  ss_cold: the floor went to 40.45 dB (40.45 x 0.9906 = 40.07 dB); it is now 40.65 dB ("Held codes on every die").
 - The gain settled 6.5 us after a control step with a gain cell of W 40 L 8 (21 gates on its input nodes); W 30 L 6
   settles in 4.7 / 4.8 us at tt (func bench, extracted core and cmfb) and 3.8 to 5.8 us over the corners; L 4 settled
   faster but cost 2 % of slope at ff_hot.
@@ -341,7 +341,7 @@ of Vc - Vr = A exp(k vctrl) + b through 0.3, 0.5 and 0.7 V. As a share of x at -
 quads 4.74 % sigma, generator 1.67 % sigma about a systematic -10 % (the law's bow, which the trim centres), together
 5.04 % sigma (-26.0 to -1.3 %), against the 6 % budget; with the generator's earlier gain cell (W 30 L 6) the same
 samples gave 4.98 %. The first 30 samples of an earlier run of the bench gave 4.0 % and another draw order 6.2 %: thirty samples of a 5 % sigma scatter by about
-+-1.3 % at two sigma. The ten-die row is met at 0.46 to 0.87 dB (signoff run).
++-1.3 % at two sigma. The ten-die row is met at 0.43 to 0.93 dB (signoff run, with the 40.65 dB floor).
 
 At three sigma the floor (15 %) does not fit beside the slope residue in the 1 dB law budget. With the tester's range
 floor at 40.45 dB a kept slope code leaves up to 0.63 dB at the end points (0.4 V x (40.45 / 0.8 x 1.02 - 50) dB/V),
@@ -367,8 +367,9 @@ The floor stays listed (floor_three_sigma) with its best figure, 5.04 % sigma in
 
 With codes held (law sweeps of the macro at mid codes, schematic): the gain at 0.7 V moves -0.2 / -0.2 dB at -20 / 85 C
 at tt, -0.45 / -0.60 dB at ss and +0.03 / +0.08 dB at ff; the slope as above; the supply moves the slope -0.23 / +0.19 %
-at 1.7 / 1.9 V. In the sign-off run the law error with codes held is 0.46 to 1.56 dB (law_over_pvt, extracted core
-and cmfb), worst at 85 C and 1.7 V on the ss process. At ss_hot the held law reads -1.56, -1.13, -0.82, -0.63,
+at 1.7 / 1.9 V. In the sign-off run of the revision before the held-code work the law error with codes held was
+0.46 to 1.56 dB (law_over_pvt, extracted core and cmfb), worst at 85 C and 1.7 V on the ss process; it is now 0.53 to
+1.70 dB, worst at 85 C and 1.7 V at tt. At ss_hot the held law reads -1.56, -1.13, -0.82, -0.63,
 -0.53, -0.51, -0.50, -0.37, +0.32 dB at 0.3 to 1.1 V: it droops at its low end, and the stretch row db_linear_range
 (50 dB within 1 dB of the line extended past 0.3 and 1.1 V) reads 35 dB there, 46.25 to 51.25 dB elsewhere (listed).
 
@@ -390,7 +391,7 @@ scratch copies of the generator, not kept):
    ss_hot with the codes held.
 3. Fingers of W 1.0 with the chains at 42.71 / 5.77: b -2.8 to +2.1 %, slope within 0.22 dB/V, headroom 52.4 mV
    least, settling 4.51 us, buffer_pm 57.9 deg; with a floor of 40.3 dB the ss die kept code 8 at 40.335 dB and read
-   55 dB at ss_hot (60 dB at tt). With the tester's present floor of 40.45 dB, which gain_range needs at ss_cold, the
+   55 dB at ss_hot (60 dB at tt). With the tester's floor then of 40.45 dB, which gain_range needed at ss_cold, the
    ss die takes code 9 and reads 23.75 dB at ss_hot (law error 1.67 dB with the codes held), 45 dB at ss_cold,
    57.5 dB at ff_cold and 60 dB at tt (trim bench at those corners).
 
@@ -473,6 +474,15 @@ from it (python/emevga/trim.py): 40 dB + 0.55 dB of cold allowance (0.51 dB roun
 floor moves up a code) + 2 x 0.05 dB of tester repeatability (two readings a range) = 40.65 dB. A pytest die read
 with seeded +-0.05 dB noise on every gain keeps a pair whose noise-free range clears 40.55 dB, and one whose
 noise-free range stays 0.11 dB under the floor is rejected.
+
+With the 40.65 dB floor, in the sign-off run (held bench, extracted core and cmfb): the twenty dies read 40.36 to
+41.36 dB of range and 0.49 to 1.49 dB of law error at -20 C and 1.7 V (held_codes_range and held_codes_law, met);
+gain_range 40.71 dB least (ss_cold); the law after trim 0.93 dB at tt and 0.93 dB worst over the ten dies at 27 C,
+met by 0.07 dB, thinner than before (0.66 and 0.87 dB), since the higher floor takes dies a slope code up; the law
+with the codes held over the grid 1.70 dB worst (tt, 85 C, 1.7 V). Thirty dies at tt, 27 C and 1.8 V (trim bench,
+seed 2027, outside CI, extracted core and cmfb, before the level buffer's tail went to six units): law error mean
+0.668 dB, sigma 0.126 dB, worst 0.859 dB, slope codes 6 to 9, kept ranges 40.70 to 41.44 dB; capability
+(1 - mean) / (3 sigma) = 0.88, against 0.98 with the 40.45 dB floor and the aim of 1.33 (listed, law_capability).
 
 ## Layout of the core and its CMFB
 

@@ -13,11 +13,11 @@ the limit is law_after_trim (1 dB) at tt and law_over_pvt (2.5 dB) at the other 
 
 | corner | codes ci / cs | untrimmed error (dB) at V | untrimmed range (dB) | trimmed error (dB) at V | limit (dB) | trimmed range (dB) | result |
 |---|---|---|---|---|---|---|---|
-| tt | 17 / 7 | 1.43 at 0.30 | 41.41 | 0.52 at 0.30 | 1.0 | 40.55 | met |
-| ss_cold | 16 / 9 | 0.56 at 1.10 | 39.89 | 0.87 at 0.30 | 2.5 | 40.73 | met |
-| ss_hot | 16 / 9 | 1.08 at 0.30 | 41.05 | 1.49 at 0.30 | 2.5 | 41.87 | met |
-| ff_cold | 20 / 6 | 3.45 at 0.30 | 42.77 | 0.59 at 0.30 | 2.5 | 41.00 | met |
-| ff_hot | 20 / 6 | 3.10 at 0.30 | 42.45 | 0.52 at 1.10 | 2.5 | 40.77 | met |
+| tt | 17 / 8 | 1.40 at 0.30 | 41.31 | 0.90 at 0.30 | 1.0 | 41.29 | met |
+| ss_cold | 16 / 9 | 0.58 at 1.10 | 39.79 | 0.78 at 0.30 | 2.5 | 40.60 | met |
+| ss_hot | 16 / 9 | 1.21 at 0.30 | 41.29 | 1.61 at 0.30 | 2.5 | 42.10 | met |
+| ff_cold | 20 / 6 | 3.51 at 0.30 | 42.59 | 0.58 at 0.30 | 2.5 | 40.74 | met |
+| ff_hot | 20 / 6 | 2.97 at 0.30 | 42.14 | 0.42 at 1.10 | 2.5 | 40.57 | met |
 
 ## Gain settling after a control step, mid codes
 
@@ -28,10 +28,10 @@ The transistors' figures are those of the func bench in the same sign-off run.
 
 | corner | tau_ctrl (us) | model up / down (us) | transistors up / down (us) | aim (us) |
 |---|---|---|---|---|
-| tt | 0.687 | 3.25 / 3.27 | 3.27 / 4.21 | 5 |
-| ss_cold | 0.712 | 3.28 / 3.31 | 3.28 / 4.37 | 5 |
-| ss_hot | 0.821 | 3.82 / 3.82 | 3.87 / 4.77 | 5 |
-| ff_cold | 0.570 | 2.74 / 2.77 | 2.73 / 3.75 | 5 |
-| ff_hot | 0.664 | 3.22 / 3.22 | 3.28 / 3.83 | 5 |
+| tt | 0.773 | 3.66 / 3.69 | 3.79 / 4.36 | 5 |
+| ss_cold | 0.801 | 3.71 / 3.75 | 3.81 / 4.74 | 5 |
+| ss_hot | 0.941 | 4.34 / 4.33 | 4.75 / 5.18 | 5 |
+| ff_cold | 0.634 | 2.88 / 2.95 | 3.13 / 3.83 | 5 |
+| ff_hot | 0.749 | 3.46 / 3.43 | 3.80 / 4.12 | 5 |
 
 Corners missed or not run: none.
