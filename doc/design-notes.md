@@ -448,6 +448,15 @@ expgen at ss_lowrc / ff_highrc, the slope DAC's output units least at ff_highrc)
 +0.47 % (bias_lines at tt and the four crossings); a control step settles in 3.55 / 4.18 us at tt, 4.45 / 4.92 us at
 ss_hot and 3.56 / 3.88 us at ff_hot (expgen_step).
 
+Resistors at the kit's widths (design review, R20): expgen's 81 res_high_po units went from W 0.5 to W 0.69 and
+bias's from W 1 to W 1.41 (the UT/R resistors) and W 0.69 (the vcmref divider), each length chosen from a fit of the
+kit's model at tt and 27 C, R = s(W) L + h(W) (s = 651.75 / 459.95 / 317.22 / 224.91 Ohm per um and h = 700.5 / 523.5
+/ 378.2 / 276.9 Ohm at W 0.5 / 0.69 / 1 / 1.41), so that each unit keeps its resistance; the contact head, which does
+not scale with L, has its own temperature coefficient. On the first sizes the slope moved from 50.52 / 50.52 / 50.78
+to 50.52 / 50.54 / 50.82 dB/V at -20 / 27 / 85 C (expgen_slope, tt): the widths alone needed no retuning of the
+scaling chains; the retuning below is for the resized mirrors and gain cell. A pytest (tests/test_kit_widths.py)
+fails on any res_high_po in ip/ at another width.
+
 The temperature curve moved with the sizes, and was set again (expgen_slope, nominal die, 1.8 V; -20 / 85 C
 against 27 C):
 
@@ -561,3 +570,11 @@ outstage gain reached 13.67 / 16.07 dB at ss_lowrc / ff_highrc (now 14.81 / 15.2
 and 0.13 at the supply crossings, with 90.0 and 99.1 deg), and a holding amplifier's follower kept 48 mV at ss_lowrc
 (now 59.0 mV). At ff_hot and 1.7 V the gain-cell tail keeps 51.0 mV and the control step settles in 3.03 / 3.64 us.
 The macro's own rows were not run at the crossings.
+
+After the dummy fingers, the mirror resizing and the kit widths, the shortest benches ran again at the four
+crossings (schematic): bias_lines (lines within -1.13 to +0.47 %), bias_headroom and expgen_headroom (126 and 55 mV
+least), expgen_law (slope 49.7 to 51.8 dB/V, slope step 1.77 to 1.98 % a code), trimdac_codes (intercept step 0.448
+to 0.510 dB), outstage_ac (14.70 to 15.23 dB), core_ac (bandwidth at the ceiling 1.74 to 5.50 MHz; 1.74 MHz at
+ff_highrc, with the macro's bandwidth row judged on the extracted core at the locked corners) and cmfb_loop (90.2 to
+100.8 deg); no block stopped working and none needed mending. The macro's rows were again run at the locked corners
+only.
