@@ -513,7 +513,10 @@ outp and outn), and the planted fault (a cross finger's drain on the same-side o
 bench at tt on the extracted core reads 0.99 mV sigma at the input over 30 samples (1.07 without dummies; the draws
 differ once the device count changes, and a 30-sample sigma is good to about 13 %); the function bench is unchanged
 (0.212 dB, 3.27 / 4.23 us). Edge effects themselves (diffusion length, well proximity) are not in the models, so the
-offset bench can only show that nothing got worse.
+offset bench can only show that nothing got worse. Left as drawn: the CMFB's gain-stage row (xgain1-8) has no
+dummies, since it is not a matched row, and the pgate mirror's diode (xrefdiode) sits at its row's end beside a
+dummy rather than at the centre of its 1:8 mirror, which sets the CMFB stage's bias current, not a differential
+path.
 
 Design failures:
 
