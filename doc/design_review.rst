@@ -189,7 +189,8 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - Medium
      - The slope's mismatch cut (R24); the floor cannot come down while the held-code range falls at the cold end.
      - thirty dies at tt, 27 C and 1.8 V, seed 2027 (trim bench, outside CI); law_after_trim_mc
-     - mean 0.668 dB, sigma 0.126 dB, worst 0.859 dB: 0.88 with the 40.65 dB floor; open (pending,
+     - mean 0.668 dB, sigma 0.126 dB, worst 0.859 dB: 0.88 with the 40.65 dB floor (0.97 with a floor that
+       follows the slope code, which keeps 0.02 dB of cold range margin; not adopted); open (pending,
        law_capability)
    * - R24. A temperature-flat slope code would not hold the cold dies: a die's slope error grows as 1/T.
      - High

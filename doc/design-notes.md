@@ -492,6 +492,11 @@ with the codes held over the grid 1.70 dB worst (tt, 85 C, 1.7 V). Thirty dies a
 seed 2027, outside CI, extracted core and cmfb, before the level buffer's tail went to six units): law error mean
 0.668 dB, sigma 0.126 dB, worst 0.859 dB, slope codes 6 to 9, kept ranges 40.70 to 41.44 dB; capability
 (1 - mean) / (3 sigma) = 0.88, against 0.98 with the 40.45 dB floor and the aim of 1.33 (listed, law_capability).
+The fallback, a floor that follows the slope code's cold fall (40.25 dB at code 6 and 0.2 dB more a code, in a
+scratch copy of the tester), on the same thirty dies: mean 0.576 dB, sigma 0.145 dB, worst 0.842 dB, codes 5 to 9,
+capability 0.97; on the held rows' twenty dies at -20 C and 1.7 V it read 40.02 dB of range least and 1.20 dB of law
+error worst: the law gains 0.09 dB of mean, the cold range keeps 0.02 dB of margin where the fixed floor keeps 0.36 dB.
+It is not adopted.
 
 ## Layout of the core and its CMFB
 
