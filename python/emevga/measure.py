@@ -179,15 +179,7 @@ def gain_settle(time, vin, vout, frequency, step, end, tolerance_db=0.5, final=2
     if amp_in <= 0 or amp_out <= 0:
         raise MeasureError(f"no tone in {end - final:g}..{end:g} s")
     final_db = 20 * math.log10(amp_out / amp_in)
-    stop = min(end, time[-1]) - 0.5 / frequency
-    centres, track_in = tone_track(time, vin, frequency, step, stop)
-    _, track_out = tone_track(time, vout, frequency, step, stop)
-    if np.any(track_in <= 0):
-        raise MeasureError(f"no input tone after {step:g} s")
-    with np.errstate(divide="ignore"):
-        gain_db = 20 * np.log10(track_out / track_in)
-    good = np.abs(gain_db - final_db) <= tolerance_db
-    return settle_time(centres, good, step), final_db
+    return gain_settle_to(time, vin, vout, frequency, step, final_db, tolerance_db, end), final_db
 
 
 def bandwidth(frequency, magnitude, drop_db=3.0):
@@ -244,19 +236,20 @@ def phase_margin(frequency, gain):
     return ugf, 180.0 + math.degrees(phase_at)
 
 
-def gain_settle_to(time, vin, vout, frequency, start, reference_db, tolerance_db=0.5):
+def gain_settle_to(time, vin, vout, frequency, start, reference_db, tolerance_db=0.5, end=None):
     """Time from `start` until the gain vout/vin at the tone, measured over
-    sliding one-period windows as in gain_settle(), enters and stays within
-    tolerance_db of reference_db to the end of the record; the record's length
-    after `start` if it never does."""
+    sliding one-period windows (each window's gain counts at its centre),
+    enters and stays within tolerance_db of reference_db up to `end` (the end
+    of the record if None); the span after `start` if it never does."""
     time = finite(time, "time")
     vin = finite(vin, "input")
     vout = finite(vout, "output")
     reference_db = float(finite([reference_db], "reference gain")[0])
     if not time.size == vin.size == vout.size:
         raise MeasureError("time, input and output differ in length")
-    centres, track_in = tone_track(time, vin, frequency, start, time[-1] - 0.5 / frequency)
-    _, track_out = tone_track(time, vout, frequency, start, time[-1] - 0.5 / frequency)
+    stop = (time[-1] if end is None else min(end, time[-1])) - 0.5 / frequency
+    centres, track_in = tone_track(time, vin, frequency, start, stop)
+    _, track_out = tone_track(time, vout, frequency, start, stop)
     if np.any(track_in <= 0):
         raise MeasureError(f"no input tone after {start:g} s")
     with np.errstate(divide="ignore"):

@@ -190,8 +190,6 @@ def line_gains(points, gain, tolerance=1.0):
         return abs(gains[index] - target(points[index])) <= tolerance
 
     for index in range(1, len(points) - 1, 2):
-        if gains[index] is not None:
-            continue
         if inside(index - 1) != inside(index + 1):
             gains[index] = gain(points[index])
         else:
