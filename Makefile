@@ -16,11 +16,12 @@ gmid: $(GMID)
 $(GMID) &: python/emevga/gmid.py
 	$(PYTHON) -m emevga.gmid --out build/gmid
 
-# core and cmfb, drawn by one script; the GDS is never committed
-layout: build/layout/core.gds
+# one gdstk script a block (core.py draws core and cmfb), sharing layout/draw.py; the GDS is never committed
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/draw.py layout/png.py,$(wildcard layout/*.py)))
+layout: $(LAYOUTS)
 
-build/layout/core.gds: layout/core.py
-	$(PYTHON) layout/core.py build/layout
+build/layout/%.gds: layout/%.py layout/draw.py
+	$(PYTHON) layout/$*.py build/layout
 
 # the Verilog-A model, compiled for ngspice (loaded through signoff/emevga.toml's [spice] osdi)
 model: build/model/emevga.osdi
