@@ -353,6 +353,43 @@ def model_parameters(run):
     return "\n".join(lines)
 
 
+CORNER_SETTINGS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, -20 C, high R and C",
+                   "ss_hot": "ss, 1.7 V, 85 C, high R and C", "ff_cold": "ff, 1.9 V, -20 C, low R and C",
+                   "ff_hot": "ff, 1.9 V, 85 C, low R and C"}
+
+
+def model_card(path, name):
+    """The model bench's card (.model emevga_fit emevga, then '+ parameter=value' lines) renamed NAME;
+    every value must be a finite number."""
+    lines = need(path).read_text().split("\n")
+    if not lines or lines[0].split() != [".model", "emevga_fit", "emevga"]:
+        raise DatasheetError(f"{path}: does not start with '.model emevga_fit emevga'")
+    card = [f".model {name} emevga"]
+    for text in lines[1:]:
+        if not text.strip():
+            continue
+        match = re.fullmatch(r"\+ (\w+)=(\S+)", text.strip())
+        value = number(match.group(2)) if match else None
+        if value is None or not math.isfinite(value):
+            raise DatasheetError(f"{path}: cannot read '{text.strip()}'")
+        card.append(f"+ {match.group(1)}={match.group(2)}")
+    if len(card) < 2:
+        raise DatasheetError(f"{path}: no parameters")
+    return card
+
+
+def write_cards(run, out):
+    """model/emevga_CORNER.spice: each corner's fitted card, for simulating the model without the sign-off."""
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in CORNERS:
+        source = run / "spec/model" / corner / "model_card.spice"
+        card = model_card(source, f"emevga_{corner}")
+        head = [f"* emevga: the Verilog-A model (model/emevga.va) fitted to the transistors at {corner}",
+                f"* ({CORNER_SETTINGS[corner]}), mid codes and trim steps; parameters in the datasheet, 'The Verilog-A model'",
+                f"* {STAMP}, from {source}; do not edit"]
+        (out / f"emevga_{corner}.spice").write_text("\n".join(head + card) + "\n")
+
+
 def write_section(path, key, table):
     """Replace the text between the markers <!-- key: begin --> and <!-- key: end --> of a file."""
     path = need(path)
@@ -372,6 +409,7 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--gds", default="build/layout/core.gds")
     parser.add_argument("--readme", default="README.md", help="the README, whose results table is the datasheet's")
+    parser.add_argument("--cards", default="model", help="folder for the model's cards, one a corner")
     args = parser.parse_args(argv)
     run, records, doc = Path(args.run), Path(args.records), Path(args.doc)
     try:
@@ -384,6 +422,7 @@ def main(argv=None):
         write_section(doc / "datasheet.md", "results", results)
         write_section(doc / "datasheet.md", "figures", other_figures(run, Path(args.gds)))
         write_section(doc / "datasheet.md", "model", model_parameters(run))
+        write_cards(run, Path(args.cards))
         write_section(Path(args.readme), "results", results)
     except (DatasheetError, RecordError, MeasureError, modelfit.FitError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

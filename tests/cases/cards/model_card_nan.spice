@@ -1,0 +1,2 @@
+.model emevga_fit emevga
++ gain_pivot_db=nan
