@@ -39,8 +39,8 @@ records: build/model/emevga.osdi
 datasheet: records
 	$(PYTHON) -m emevga.datasheet --run build/signoff/emevga --records build/records --doc doc
 
-# doc/layout.png is generated and committed
-layout-png: build/layout/core.gds
+# doc/layout.png (every drawn block) is generated and committed
+layout-png: $(LAYOUTS)
 	klayout -zz -r layout/png.py
 
 # doc/gmid.png is generated and committed
