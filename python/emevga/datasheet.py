@@ -102,7 +102,7 @@ def plot_law(run, records, doc):
         axis.set_xlim(0.2, 1.2)
     before.set_ylabel("gain (dB)")
     before.legend(fontsize=7)
-    figure.suptitle("gain law: dots transistors (extracted core and cmfb), lines the fitted model", fontsize=9)
+    figure.suptitle(f"gain law: dots {transistors_source()}; lines the fitted model", fontsize=9)
     stamp(figure)
     figure.tight_layout()
     figure.savefig(doc / "law.png", dpi=90)
@@ -215,6 +215,27 @@ def specs():
     return rows
 
 
+def drawn_blocks(config="signoff/emevga.toml"):
+    """The blocks that the macro's rows simulate from their extraction: the [[cell]] entries with a layout."""
+    with need(config).open("rb") as handle:
+        settings = tomllib.load(handle)
+    cells = settings.get("library", {}).get("cells", [])
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    if not cells or not drawn:
+        raise DatasheetError(f"{config}: no cells, or no cell with a layout")
+    return drawn, [cell for cell in cells if cell not in drawn]
+
+
+def in_words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def transistors_source():
+    drawn, schematic = drawn_blocks()
+    text = f"transistors: {in_words(drawn)} extracted"
+    return text + (f", {in_words(schematic)} schematic" if schematic else "")
+
+
 def number(text):
     try:
         return float(text)
@@ -245,8 +266,7 @@ def results_table(run):
         if value is not None and "max" in spec:
             margins.append(spec["max"] - value)
         margin = f"{min(margins):+.4g}" if margins else ""
-        source = ("model against transistors" if spec["figure"].startswith("model.")
-                  else "transistors: core and cmfb extracted, other blocks schematic")
+        source = "model against transistors" if spec["figure"].startswith("model.") else transistors_source()
         if spec["figure"].startswith("model.law_"):
             source = "model fitted to the transistors"
         lines.append(f"| {spec['name']} | {limit} | {worst} | {unit} | {where} | {margin} | {status} | {source} "
