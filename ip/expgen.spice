@@ -172,7 +172,7 @@ xgain_exp5 exp_gate gain_sum gain_tail gain_tail sky130_fd_pr__pfet_01v8_lvt w=2
 * one nptat unit through a cascode into a low-density PMOS diode, eight for eight into the tail: 2.5 uA base.
 * Eight fingers a side, not four: the tail mirror set 0.4 % of the untrimmed slope's sigma at four
 xtail_sink1 tail_casc nptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xptat_diode
-xtail_cascode tail_gate vref tail_casc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the sink's drain near 0.4 V, so the tail does not follow vdd
+xtail_cascode tail_gate vref tail_casc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the sink's drain near 0.33 V (tt), so the tail does not follow vdd
 xtail_ref1 tail_gate tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 nA/um: lower Vdsat than pb, for the 0.25 V under gain_top
 xtail_ref2 tail_gate tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail_ref3 tail_gate tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -191,7 +191,7 @@ xtail7 gain_tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4
 xtail8 gain_tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * slope trim: itrim_s through a cascode into 20 units, 5 units into the tail: 2.0 % of the slope a code (tt);
 * units of W 4 L 8, not W 2 L 4, so that the five output units' mismatch (0.22 % of slope sigma) halves
-xslope_cascode slope_gate vref itrim_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the DAC's output near 0.4 V
+xslope_cascode slope_gate vref itrim_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the DAC's output near 0.23 V (tt), 0.10 V over a unit's Vdsat
 xslope_in1 slope_gate slope_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslope_in2 slope_gate slope_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslope_in3 slope_gate slope_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -270,7 +270,7 @@ xcommon1 scale_common scale_common vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.
 xcommon2 scale_common scale_common vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcommon3 scale_common scale_common vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcommon4 scale_common scale_common vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xintercept_cascode intercept_gate vref itrim_i vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the DAC's output near 0.4 V
+xintercept_cascode intercept_gate vref itrim_i vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the DAC's output near 0.23 V (tt), 0.10 V over a unit's Vdsat
 xintercept_in1 intercept_gate intercept_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA a code from the DAC
 xintercept_in2 intercept_gate intercept_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xintercept_out1 exp_tap intercept_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,7 +1,7 @@
 .subckt trimdac d_int4 d_int3 d_int2 d_int1 d_int0 d_slp3 d_slp2 d_slp1 d_slp0 itrim_i itrim_s nb vdd vss
 
 * LOCAL REFERENCE
-* one nb finger into ten unit diodes: 0.25 uA a unit, exact by count
+* one nb finger into ten unit diodes: a tenth of it a unit by count (0.247 uA at tt; a word unit, its drain lower, 0.236 uA)
 xref_sink ref_gate nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA; W 8 L 16 as bias's xdiode_dac, on whose gate it sits
 xref_diode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pb_exp's density at W 16 L 8: 0.52 mV mismatch; at W 4 L 2 (2.1 mV) the pair set 0.34 % of the untrimmed slope's sigma
 xref_source unit_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
