@@ -74,6 +74,7 @@ def cmfb():
     x = null[2] + 3.5
     miller_w, miller_l = 40, 66  # 5.3 pF, as ip/cmfb.spice
     capacitor(block.cell, x, null[1], miller_w, miller_l, wires["zero"], wires["vcmfb"], null[2] - RING - 0.3)
+    plates = [(null[1] - 0.2, null[1] + miller_l + 0.2)]
 
     # NMOS
     # the pairs' outp and outn halves take the ends; turn mirror diode, out, out, diode;
@@ -99,7 +100,7 @@ def cmfb():
     bias = Mos("pfet_01v8", 4, 2, ["pgate"] + ["vdd", "vcmfb"] * 4 + ["vdd"], ["pgate"] * 9, dummy="vdd")
     block.part([loads, bias], ["sum", "ref", "turn", "compare", "vcmfb", "pgate", "vdd"], ["sum", "ref", "pgate"],
                0.0, nmos[3] + 1.5, well="n")
-    block.trunks()
+    block.trunks(plates)
     return block.cell
 
 

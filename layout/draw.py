@@ -115,7 +115,8 @@ class Mos:
                 continue
             lic = cuts(cell, "licon", gx + 0.1, y + 0.09, gx + self.l - 0.1, y + 0.26, 0.17, 0.17)
             box(cell, "li", lic[0] - 0.08, lic[1], lic[2] + 0.08, lic[3])
-            cuts(cell, "mcon", lic[0] - 0.08, lic[1], lic[2] + 0.08, lic[3], 0.17, 0.19)
+            # met1 0.03 round each contact (met1.4): spread over the li, an L 8 or L 12 gate's row passed the pad
+            cuts(cell, "mcon", max(lic[0] - 0.08, gx + 0.18), lic[1], min(lic[2] + 0.08, gx + self.l - 0.18), lic[3], 0.17, 0.19)
             terminals.append(Terminal(net, gx + 0.15, y + 0.03, gx + self.l - 0.15, y + 0.32, "gate"))
         area = (x, yd, x + self.width, yd + self.w)
         implants["psdm" if self.model.startswith("pfet") else "nsdm"].append(grow(area, 0.125))
@@ -135,25 +136,138 @@ class Res:
         self.space = 2.0  # rpm.3: 0.525 to N+ diffusion
 
     def draw(self, cell, x, y, implants):
-        terminals, top = [], y + self.height
-        slots = max(1, int((self.w - 0.69) / 0.71 + 1e-6) + 1)
+        terminals = []
         for i, (bottom_net, top_net) in enumerate(self.ends):
-            x0 = x + i * (self.w + RES_GAP)
-            box(cell, "poly", x0, y, x0 + self.w, top)
-            box(cell, "polyres", x0, y + RES_HEAD, x0 + self.w, top - RES_HEAD)
-            for y0, y1, net, kind in ((y + 0.08, y + RES_HEAD, bottom_net, "bottom"), (top - RES_HEAD, top - 0.08, top_net, "top")):
-                start = snap(x0 + self.w / 2 - (slots * 0.19 + (slots - 1) * 0.52) / 2)
-                for k in range(slots):
-                    box(cell, "licon", start + k * 0.71, y0, start + k * 0.71 + 0.19, y1)
-                box(cell, "li", x0, y0 - 0.08 if kind == "top" else y, x0 + self.w, y1 + 0.08 if kind == "bottom" else top)
-                cuts(cell, "mcon", x0 + 0.05, y0 + 0.02, x0 + self.w - 0.05, y1 - 0.02, 0.17, 0.19)
-                terminals.append(Terminal(net, x0 + 0.02, y0 - 0.04, x0 + self.w - 0.02, y1 + 0.04, kind))
-        area = (x, y, x + self.width, top)
-        wide = max(0.2, (1.27 - self.width) / 2)  # rpm.1a
-        implants["rpm"].append((x - wide, y - 0.2, x + self.width + wide, top + 0.2))
-        implants["psdm"].append(grow(area, 0.2))
-        implants["npc"].append(grow(area, 0.095))
+            bottom, top = unit_po(cell, x + i * (self.w + RES_GAP), y, self.w, self.l, implants)
+            terminals += [Terminal(bottom_net, *bottom, "bottom"), Terminal(top_net, *top, "top")]
         return terminals
+
+
+# Resistor units of two kinds in one row: res_high_po ("po", as Res draws a unit) and res_generic_nd
+# ("nd": n+ diffusion under the DIFFRES marker 65/13, which Magic reads as ndiffres, contacts on plain ndiff
+# at both ends). Units of one series chain are strapped in met2 lanes beyond their heads, so that a chain's
+# inner nodes take no track; nets in `external` (ports, taps, supply) come out as terminals for the row's
+# tracks. A kind change leaves 2 um (rpm.3 and the implants); the lanes are packed from the units outwards.
+DIFFRES = (65, 13)
+ND_HEAD = 0.5  # licon 0.17 and 0.14 / 0.19 of plain n+ diffusion each side
+LANE = 0.6
+
+
+class Chain:
+    def __init__(self, units, external):
+        """units: (kind, w, l, bottom_net, top_net), left to right."""
+        self.units, self.external = units, set(external)
+        self.xs, cursor = [], 0.0
+        for k, unit in enumerate(units):
+            if k:
+                cursor += RES_GAP if unit[0] == units[k - 1][0] else 2.0
+            self.xs.append(cursor)
+            cursor += unit[1]
+        self.width = cursor
+        self.lanes = {end: self.pack(end) for end in (0, 1)}
+        self.zone = {end: (max(self.lanes[end].values(), default=-1) + 1) * LANE + 0.3 for end in (0, 1)}
+        self.body = max(self.head(unit) * 2 + unit[2] for unit in units)
+        self.height = self.zone[0] + self.body + self.zone[1]
+        self.space = 2.0  # rpm.3: 0.525 to N+ diffusion
+
+    def tracks(self, supply="vss"):
+        """The row's track lists: each external net above or below, as its heads stand."""
+        above = [u[4] for u in self.units if u[4] in self.external and u[4] != supply]
+        below = [u[3] for u in self.units if u[3] in self.external and u[3] != supply]
+        return list(dict.fromkeys(above)), list(dict.fromkeys(below))
+
+    @staticmethod
+    def head(unit):
+        return RES_HEAD if unit[0] == "po" else ND_HEAD
+
+    def pack(self, end):
+        """Strap lanes at one end: each inner net's span takes the first lane free of overlap."""
+        spans = {}
+        for x, unit in zip(self.xs, self.units):
+            net = unit[3 + end]
+            if net not in self.external:
+                lo, hi = spans.get(net, (x, x + unit[1]))
+                spans[net] = (min(lo, x), max(hi, x + unit[1]))
+        lanes, last = {}, []
+        for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1]):
+            k = next((k for k, right in enumerate(last) if right + 0.5 < lo), len(last))
+            last[k:k + 1] = [hi]
+            lanes[net] = k
+        return lanes
+
+    def draw(self, cell, x, y, implants):
+        terminals, heads = [], {}
+        y0 = y + self.zone[0]
+        for x0, unit in zip(self.xs, self.units):
+            kind, w, l, bottom_net, top_net = unit
+            x0 = x + x0
+            top = y0 + 2 * self.head(unit) + l
+            ends = unit_po(cell, x0, y0, w, l, implants) if kind == "po" else unit_nd(cell, x0, y0, w, l, implants)
+            for end, net, (bx0, by0, bx1, by1) in ((0, bottom_net, ends[0]), (1, top_net, ends[1])):
+                if net in self.external:
+                    # an external head's terminal runs to the zone's outer edge, where the row's stub takes it
+                    reach = (bx0, y, bx1, by1) if end == 0 else (bx0, by0, bx1, y + self.height)
+                    box(cell, "m1", *reach)
+                    terminals.append(Terminal(net, *reach, "top" if end else "bottom"))
+                else:
+                    heads.setdefault((end, net), []).append((bx0, by0, bx1, by1))
+        for (end, net), boxes in heads.items():
+            assert len(boxes) > 1, f"{net}: an inner node on one head only"
+            k = self.lanes[end][net]
+            yc = snap(y0 - 0.45 - k * LANE if end == 0 else y0 + self.body + 0.45 + k * LANE)
+            for bx0, by0, bx1, by1 in boxes:
+                box(cell, "m1", bx0, min(by0, yc - 0.16), bx1, max(by1, yc + 0.16))
+                via1(cell, bx0, bx1, yc)
+            box(cell, "m2", min(b[0] for b in boxes) - 0.1, yc - 0.15, max(b[2] for b in boxes) + 0.1, yc + 0.15)
+        return terminals
+
+
+def unit_po(cell, x0, y, w, l, implants):
+    """One res_high_po unit: poly with slotted contacts at both heads; returns the two head boxes on met1."""
+    top = y + l + 2 * RES_HEAD
+    box(cell, "poly", x0, y, x0 + w, top)
+    box(cell, "polyres", x0, y + RES_HEAD, x0 + w, top - RES_HEAD)
+    slots = max(1, int((w - 0.69) / 0.71 + 1e-6) + 1)
+    ends = []
+    for y0, y1, kind in ((y + 0.08, y + RES_HEAD, "bottom"), (top - RES_HEAD, top - 0.08, "top")):
+        start = snap(x0 + w / 2 - (slots * 0.19 + (slots - 1) * 0.52) / 2)
+        for k in range(slots):
+            box(cell, "licon", start + k * 0.71, y0, start + k * 0.71 + 0.19, y1)
+        box(cell, "li", x0, y0 - 0.08 if kind == "top" else y, x0 + w, y1 + 0.08 if kind == "bottom" else top)
+        cuts(cell, "mcon", x0 + 0.05, y0 + 0.02, x0 + w - 0.05, y1 - 0.02, 0.17, 0.19)
+        ends.append((x0 + 0.02, y0 - 0.04, x0 + w - 0.02, y1 + 0.04))
+        box(cell, "m1", *ends[-1])
+    wide = max(0.2, (1.27 - w) / 2)  # rpm.1a
+    implants["rpm"].append((x0 - wide, y - 0.2, x0 + w + wide, top + 0.2))
+    implants["psdm"].append((x0 - 0.2, y - 0.2, x0 + w + 0.2, top + 0.2))
+    implants["npc"].append((x0 - 0.095, y - 0.095, x0 + w + 0.095, top + 0.095))
+    return ends
+
+
+def unit_nd(cell, x0, y, w, l, implants):
+    """One res_generic_nd unit: diffusion, DIFFRES over the body, a row of contacts at each end."""
+    top = y + l + 2 * ND_HEAD
+    box(cell, "diff", x0, y, x0 + w, top)
+    cell.add(gdstk.rectangle((snap(x0), snap(y + ND_HEAD)), (snap(x0 + w), snap(top - ND_HEAD)), *DIFFRES))
+    ends = []
+    for y0 in (y + 0.14, top - 0.31):
+        lic = cuts(cell, "licon", x0 + 0.06, y0, x0 + w - 0.06, y0 + 0.17, 0.17, 0.17)
+        box(cell, "li", lic[0] - 0.08, y0, lic[2] + 0.08, y0 + 0.17)
+        cuts(cell, "mcon", x0 + 0.1, y0, x0 + w - 0.1, y0 + 0.17, 0.17, 0.19)
+        ends.append((x0 + 0.05, y0 - 0.06, x0 + w - 0.05, y0 + 0.23))
+        box(cell, "m1", *ends[-1])
+    implants["nsdm"].append((x0 - 0.125, y - 0.125, x0 + w + 0.125, top + 0.125))
+    return ends
+
+
+def chain(kind, w, lengths, nodes):
+    """A series chain's units, each turned so that it shares its end with the next: inner nodes alternate
+    between top and bottom, and a chain's units placed left to right never need the same lane twice."""
+    units = []
+    for k, l in enumerate(lengths):
+        a, b = nodes[k], nodes[k + 1]
+        units.append((kind, w, l, a, b) if k % 2 == 0 else (kind, w, l, b, a))
+    return units
 
 
 def grow(rect, by):
@@ -234,29 +348,54 @@ class Block:
         self.track_y = {**below_y, **above_y}
         return outer
 
-    def trunks(self):
-        """met3 trunks beside the rows, a via2 on each track of its net; a net on both sides is bridged in met4 above."""
-        left, right = min(part[0] for part in self.parts), max(part[2] for part in self.parts)
-        top = max(part[3] for part in self.parts)
-        both = {net for net in self.order if ("left", net) in self.tracks and ("right", net) in self.tracks}
+    def trunks(self, keep_out=()):
+        """met3 trunks beside the rows, a via2 on each track of its net. Nets whose spans (lowest to highest track,
+        and the bridge) are 1.2 apart share a column, packed from the rows outwards; a net on both sides is bridged
+        in met4 at or near one of its own tracks' heights (the one that lengthens its trunks least), 0.8 from the
+        other bridges and clear of keep_out, the (bottom, top) spans of the block's met4 (capacitors)."""
+        left, right = min(p[0] for p in self.parts), max(p[2] for p in self.parts)
+        both = [net for net in self.order if ("left", net) in self.tracks and ("right", net) in self.tracks]
+        spans = {}
+        for side in ("left", "right"):
+            for net in self.order:
+                ys = [yc for yc, _ in self.tracks.get((side, net), [])]
+                if ys and (net in self.ports or net in both or len(ys) > 1):
+                    spans[side, net] = [min(ys), max(ys)]
+        bridge, used = {}, []
+        for net in both:
+            a, b = spans["left", net], spans["right", net]
+            # candidates: the net's own track heights, those inside the other side's span first
+            heights = sorted({snap(yc + k * 0.8) for side in ("left", "right") for yc, _ in self.tracks[side, net]
+                              for k in range(-25, 26)},
+                             key=lambda y: max(0, a[0] - y, y - a[1]) + max(0, b[0] - y, y - b[1]))
+            for y in heights:
+                if all(abs(y - u) >= 0.8 for u in used) and all(not (y0 - 0.6 < y < y1 + 0.6) for y0, y1 in keep_out):
+                    break
+            else:
+                raise RuntimeError(f"no bridge height for {net}")
+            bridge[net] = y
+            used.append(y)
+            for span in (a, b):
+                span[0], span[1] = min(span[0], y), max(span[1], y)
         trunk = {}
         for side in ("left", "right"):
-            nets = [net for net in self.order if (side, net) in self.tracks
-                    and (net in self.ports or net in both or len(self.tracks[side, net]) > 1)]
-            for k, net in enumerate(nets):
+            ends = []  # the top of each column's last span
+            for (s, net), (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+                if s != side:
+                    continue
+                k = next((k for k, top in enumerate(ends) if top + 1.2 < lo - 0.3), len(ends))
+                ends[k:k + 1] = [hi + 0.3]
                 trunk[side, net] = left - 0.6 - k * TRUNK if side == "left" else right + 0.6 + k * TRUNK
-        bridge = {net: top + 0.8 + k * TRUNK for k, net in enumerate(net for net in self.order if net in both)}
         for (side, net), xc in trunk.items():
-            ys = [yc for yc, _ in self.tracks[side, net]]
+            lo, hi = spans[side, net]
             for yc, inner in self.tracks[side, net]:
                 box(self.cell, "m2", min(xc - 0.3, inner), yc - 0.15, max(xc + 0.3, inner), yc + 0.15)
                 box(self.cell, "via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
             if net in bridge:
-                ys.append(bridge[net])
                 box(self.cell, "via3", xc - 0.1, bridge[net] - 0.1, xc + 0.1, bridge[net] + 0.1)
-            box(self.cell, "m3", xc - 0.2, min(ys) - 0.3, xc + 0.2, max(ys) + 0.3)
+            box(self.cell, "m3", xc - 0.2, lo - 0.3, xc + 0.2, hi + 0.3)
             if net in self.ports and (side == "left" or net not in both):
-                self.cell.add(gdstk.Label(net, (snap(xc), snap((min(ys) + max(ys)) / 2)), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
+                self.cell.add(gdstk.Label(net, (snap(xc), snap((lo + hi) / 2)), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
         for net, yc in bridge.items():
             box(self.cell, "m4", trunk["left", net] - 0.2, yc - 0.2, trunk["right", net] + 0.2, yc + 0.2)
 

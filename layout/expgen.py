@@ -1,5 +1,4 @@
-"""expgen, the control generator: placement of its rows (primitives in layout/draw.py; three more below,
-marked PRIMITIVE, to move there).
+"""expgen, the control generator: placement of its rows (primitives in layout/draw.py).
 
 Two columns of rows in guard rings: the left column's tracks leave on the left, the right column's on the
 right, to met3 trunks. The long res_high_po units stand in two rows side by side at the bottom left (control,
@@ -12,205 +11,7 @@ import sys
 
 import gdstk
 
-from draw import LAYER, RES_GAP, RES_HEAD, RING, TEXT, TRUNK, Block, Mos, Terminal, box, capacitor, cuts, snap, via1
-
-# PRIMITIVE
-# Resistor units of two kinds in one row: res_high_po ("po", as draw.Res draws a unit) and res_generic_nd
-# ("nd": n+ diffusion under the DIFFRES marker 65/13, which Magic reads as ndiffres, contacts on plain ndiff
-# at both ends). Units of one series chain are strapped in met2 lanes beyond their heads, so that a chain's
-# inner nodes take no track; nets in `external` (ports, taps, supply) come out as terminals for the row's
-# tracks. A kind change leaves 2 um (rpm.3 and the implants); the lanes are packed from the units outwards.
-DIFFRES = (65, 13)
-ND_HEAD = 0.5  # licon 0.17 and 0.14 / 0.19 of plain n+ diffusion each side
-LANE = 0.6
-
-
-class Chain:
-    def __init__(self, units, external):
-        """units: (kind, w, l, bottom_net, top_net), left to right."""
-        self.units, self.external = units, set(external)
-        self.xs, cursor = [], 0.0
-        for k, unit in enumerate(units):
-            if k:
-                cursor += RES_GAP if unit[0] == units[k - 1][0] else 2.0
-            self.xs.append(cursor)
-            cursor += unit[1]
-        self.width = cursor
-        self.lanes = {end: self.pack(end) for end in (0, 1)}
-        self.zone = {end: (max(self.lanes[end].values(), default=-1) + 1) * LANE + 0.3 for end in (0, 1)}
-        self.body = max(self.head(unit) * 2 + unit[2] for unit in units)
-        self.height = self.zone[0] + self.body + self.zone[1]
-        self.space = 2.0  # rpm.3: 0.525 to N+ diffusion
-
-    def tracks(self, supply="vss"):
-        """The row's track lists: each external net above or below, as its heads stand."""
-        above = [u[4] for u in self.units if u[4] in self.external and u[4] != supply]
-        below = [u[3] for u in self.units if u[3] in self.external and u[3] != supply]
-        return list(dict.fromkeys(above)), list(dict.fromkeys(below))
-
-    @staticmethod
-    def head(unit):
-        return RES_HEAD if unit[0] == "po" else ND_HEAD
-
-    def pack(self, end):
-        """Strap lanes at one end: each inner net's span takes the first lane free of overlap."""
-        spans = {}
-        for x, unit in zip(self.xs, self.units):
-            net = unit[3 + end]
-            if net not in self.external:
-                lo, hi = spans.get(net, (x, x + unit[1]))
-                spans[net] = (min(lo, x), max(hi, x + unit[1]))
-        lanes, last = {}, []
-        for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1]):
-            k = next((k for k, right in enumerate(last) if right + 0.5 < lo), len(last))
-            last[k:k + 1] = [hi]
-            lanes[net] = k
-        return lanes
-
-    def draw(self, cell, x, y, implants):
-        terminals, heads = [], {}
-        y0 = y + self.zone[0]
-        for x0, unit in zip(self.xs, self.units):
-            kind, w, l, bottom_net, top_net = unit
-            x0 = x + x0
-            top = y0 + 2 * self.head(unit) + l
-            ends = unit_po(cell, x0, y0, w, l, implants) if kind == "po" else unit_nd(cell, x0, y0, w, l, implants)
-            for end, net, (bx0, by0, bx1, by1) in ((0, bottom_net, ends[0]), (1, top_net, ends[1])):
-                if net in self.external:
-                    # an external head's terminal runs to the zone's outer edge, where the row's stub takes it
-                    reach = (bx0, y, bx1, by1) if end == 0 else (bx0, by0, bx1, y + self.height)
-                    box(cell, "m1", *reach)
-                    terminals.append(Terminal(net, *reach, "top" if end else "bottom"))
-                else:
-                    heads.setdefault((end, net), []).append((bx0, by0, bx1, by1))
-        for (end, net), boxes in heads.items():
-            assert len(boxes) > 1, f"{net}: an inner node on one head only"
-            k = self.lanes[end][net]
-            yc = snap(y0 - 0.45 - k * LANE if end == 0 else y0 + self.body + 0.45 + k * LANE)
-            for bx0, by0, bx1, by1 in boxes:
-                box(cell, "m1", bx0, min(by0, yc - 0.16), bx1, max(by1, yc + 0.16))
-                via1(cell, bx0, bx1, yc)
-            box(cell, "m2", min(b[0] for b in boxes) - 0.1, yc - 0.15, max(b[2] for b in boxes) + 0.1, yc + 0.15)
-        return terminals
-
-
-class Fingers(Mos):
-    """draw.Mos, with each gate's met1 contacts redrawn 0.03 inside its pad: on gates of L 8 and 12 the
-    contact row that Mos centres on the licons reaches 0.005 to 0.015 past the pad's metal (met1.4)."""
-
-    def draw(self, cell, x, y, implants):
-        before = len(cell.polygons)
-        terminals = super().draw(cell, x, y, implants)
-        pads = [t.box for t in terminals if t.kind == "gate"]
-
-        def on_pad(polygon):
-            (px0, py0), (px1, py1) = polygon.bounding_box()
-            return any(px0 > a - 0.2 and px1 < c + 0.2 and py0 > b - 0.01 and py1 < d + 0.01 for a, b, c, d in pads)
-        cell.remove(*[p for p in cell.polygons[before:] if (p.layer, p.datatype) == LAYER["mcon"] and on_pad(p)])
-        for x0, y0, x1, y1 in pads:
-            cuts(cell, "mcon", x0 + 0.03, y0 + 0.06, x1 - 0.03, y1 - 0.06, 0.17, 0.19)
-        return terminals
-
-
-# PRIMITIVE
-# Block.trunks with the met3 columns shared: nets whose spans (their lowest to highest track, and the bridge
-# height) are 1.2 um apart take one column, packed from the rows outwards; a net on both sides is bridged in
-# met4 inside the block, at or near one of its own tracks' heights (the one that lengthens its trunks least),
-# clear of the capacitors' met4 and 0.8 from the other bridges, instead of above the block.
-def trunks(block, keep_out=()):
-    left, right = min(p[0] for p in block.parts), max(p[2] for p in block.parts)
-    both = [net for net in block.order if ("left", net) in block.tracks and ("right", net) in block.tracks]
-    spans = {}
-    for side in ("left", "right"):
-        for net in block.order:
-            ys = [yc for yc, _ in block.tracks.get((side, net), [])]
-            if ys and (net in block.ports or net in both or len(ys) > 1):
-                spans[side, net] = [min(ys), max(ys)]
-    bridge, used = {}, []
-    for net in both:
-        a, b = spans["left", net], spans["right", net]
-        # candidates: the net's own track heights, those inside the other side's span first
-        heights = sorted({snap(yc + k * 0.8) for side in ("left", "right") for yc, _ in block.tracks[side, net]
-                          for k in range(-25, 26)},
-                         key=lambda y: max(0, a[0] - y, y - a[1]) + max(0, b[0] - y, y - b[1]))
-        for y in heights:
-            if all(abs(y - u) >= 0.8 for u in used) and all(not (y0 - 0.6 < y < y1 + 0.6) for y0, y1 in keep_out):
-                break
-        else:
-            raise RuntimeError(f"no bridge height for {net}")
-        bridge[net] = y
-        used.append(y)
-        for span in (a, b):
-            span[0], span[1] = min(span[0], y), max(span[1], y)
-    trunk = {}
-    for side in ("left", "right"):
-        ends = []  # the top of each column's last span
-        for (s, net), (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
-            if s != side:
-                continue
-            k = next((k for k, top in enumerate(ends) if top + 1.2 < lo - 0.3), len(ends))
-            ends[k:k + 1] = [hi + 0.3]
-            trunk[side, net] = left - 0.6 - k * TRUNK if side == "left" else right + 0.6 + k * TRUNK
-    for (side, net), xc in trunk.items():
-        lo, hi = spans[side, net]
-        for yc, inner in block.tracks[side, net]:
-            box(block.cell, "m2", min(xc - 0.3, inner), yc - 0.15, max(xc + 0.3, inner), yc + 0.15)
-            box(block.cell, "via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-        if net in bridge:
-            box(block.cell, "via3", xc - 0.1, bridge[net] - 0.1, xc + 0.1, bridge[net] + 0.1)
-        box(block.cell, "m3", xc - 0.2, lo - 0.3, xc + 0.2, hi + 0.3)
-        if net in block.ports and (side == "left" or net not in both):
-            block.cell.add(gdstk.Label(net, (snap(xc), snap((lo + hi) / 2)), layer=TEXT["m3"][0], texttype=TEXT["m3"][1]))
-    for net, yc in bridge.items():
-        box(block.cell, "m4", trunk["left", net] - 0.2, yc - 0.2, trunk["right", net] + 0.2, yc + 0.2)
-
-
-def unit_po(cell, x0, y, w, l, implants):
-    """One res_high_po unit as draw.Res draws it; returns its two head boxes on met1."""
-    top = y + l + 2 * RES_HEAD
-    box(cell, "poly", x0, y, x0 + w, top)
-    box(cell, "polyres", x0, y + RES_HEAD, x0 + w, top - RES_HEAD)
-    slots = max(1, int((w - 0.69) / 0.71 + 1e-6) + 1)
-    ends = []
-    for y0, y1, kind in ((y + 0.08, y + RES_HEAD, "bottom"), (top - RES_HEAD, top - 0.08, "top")):
-        start = snap(x0 + w / 2 - (slots * 0.19 + (slots - 1) * 0.52) / 2)
-        for k in range(slots):
-            box(cell, "licon", start + k * 0.71, y0, start + k * 0.71 + 0.19, y1)
-        box(cell, "li", x0, y0 - 0.08 if kind == "top" else y, x0 + w, y1 + 0.08 if kind == "bottom" else top)
-        cuts(cell, "mcon", x0 + 0.05, y0 + 0.02, x0 + w - 0.05, y1 - 0.02, 0.17, 0.19)
-        ends.append((x0 + 0.02, y0 - 0.04, x0 + w - 0.02, y1 + 0.04))
-        box(cell, "m1", *ends[-1])
-    wide = max(0.2, (1.27 - w) / 2)  # rpm.1a
-    implants["rpm"].append((x0 - wide, y - 0.2, x0 + w + wide, top + 0.2))
-    implants["psdm"].append((x0 - 0.2, y - 0.2, x0 + w + 0.2, top + 0.2))
-    implants["npc"].append((x0 - 0.095, y - 0.095, x0 + w + 0.095, top + 0.095))
-    return ends
-
-
-def unit_nd(cell, x0, y, w, l, implants):
-    """One res_generic_nd unit: diffusion, DIFFRES over the body, a row of contacts at each end."""
-    top = y + l + 2 * ND_HEAD
-    box(cell, "diff", x0, y, x0 + w, top)
-    cell.add(gdstk.rectangle((snap(x0), snap(y + ND_HEAD)), (snap(x0 + w), snap(top - ND_HEAD)), *DIFFRES))
-    ends = []
-    for y0 in (y + 0.14, top - 0.31):
-        lic = cuts(cell, "licon", x0 + 0.06, y0, x0 + w - 0.06, y0 + 0.17, 0.17, 0.17)
-        box(cell, "li", lic[0] - 0.08, y0, lic[2] + 0.08, y0 + 0.17)
-        cuts(cell, "mcon", x0 + 0.1, y0, x0 + w - 0.1, y0 + 0.17, 0.17, 0.19)
-        ends.append((x0 + 0.05, y0 - 0.06, x0 + w - 0.05, y0 + 0.23))
-        box(cell, "m1", *ends[-1])
-    implants["nsdm"].append((x0 - 0.125, y - 0.125, x0 + w + 0.125, top + 0.125))
-    return ends
-
-
-def chain(kind, w, lengths, nodes):
-    """A series chain's units, each turned so that it shares its end with the next: inner nodes alternate
-    between top and bottom, and a chain's units placed left to right never need the same lane twice."""
-    units = []
-    for k, l in enumerate(lengths):
-        a, b = nodes[k], nodes[k + 1]
-        units.append((kind, w, l, a, b) if k % 2 == 0 else (kind, w, l, b, a))
-    return units
+from draw import Block, Chain, Mos, capacitor, chain, snap
 
 
 def spread(counts, n):
@@ -240,7 +41,7 @@ def shared(sd, source, gate):
 
 def dummy(model, w, l, net):
     """An off finger on its own diffusion, every terminal on the ring's net, for rows that end in a drain."""
-    return Fingers(model, w, l, [net, net], [net])
+    return Mos(model, w, l, [net, net], [net])
 
 
 # BLOCK
@@ -347,17 +148,17 @@ def expgen():
     # resistor's halves side by side between dummies, level_hold at their common top; the buffer's six tail
     # fingers and the replica's two sinks on one diffusion, pairs sharing a drain; the four cascodes on vref
     sd = ["buf_mirror", "buf_tail", "level_hold", "buf_tail", "buf_mirror"]
-    pair = Fingers(nfet, 10, 1, sd, shared(sd, "buf_tail", {"buf_mirror": "level", "level_hold": "level_sense"}))
+    pair = Mos(nfet, 10, 1, sd, shared(sd, "buf_tail", {"buf_mirror": "level", "level_hold": "level_sense"}))
     d = dummy(nfet, 10, 1, "vss")
     dpo = ("po", 0.69, 21.64, "vss", "vss")
     steer = Chain([dpo, ("po", 0.69, 21.64, "vc", "level_hold"), ("po", 0.69, 21.64, "vr", "level_hold"), dpo],
                   ["vc", "vr", "level_hold", "vss"])
     sd, gates = fingers("vss", ["buf_tail", "rep_casc", "buf_tail", "buf_tail"], {"buf_tail": "nb", "rep_casc": "nb"})
-    cascodes = [Fingers(lvt, 4, 1, ["tail_gate", "tail_casc"], ["vref"]),
-                Fingers(nfet, 4, 1, ["slope_gate", "itrim_s"], ["vref"]),
-                Fingers(nfet, 8, 1, ["intercept_gate", "itrim_i"], ["vref"]),
-                Fingers(lvt, 8, 1, ["rep_pgate", "rep_casc"], ["vref"])]
-    floor.part("right", [d, pair, d, steer, Fingers(nfet, 1, 2, sd, gates, dummy="vss"), *cascodes],
+    cascodes = [Mos(lvt, 4, 1, ["tail_gate", "tail_casc"], ["vref"]),
+                Mos(nfet, 4, 1, ["slope_gate", "itrim_s"], ["vref"]),
+                Mos(nfet, 8, 1, ["intercept_gate", "itrim_i"], ["vref"]),
+                Mos(lvt, 8, 1, ["rep_pgate", "rep_casc"], ["vref"])]
+    floor.part("right", [d, pair, d, steer, Mos(nfet, 1, 2, sd, gates, dummy="vss"), *cascodes],
                ["buf_mirror", "buf_tail", "level_hold", "rep_casc", "tail_gate", "slope_gate", "intercept_gate", "rep_pgate"],
                ["level", "level_sense", "vc", "vr", "nb", "vref", "tail_casc", "itrim_s", "itrim_i"])
 
@@ -366,20 +167,20 @@ def expgen():
     # amplifiers' and the buffer's loads, the intercept, replica and scale mirrors each interleaved or side
     # by side with a dummy at both ends
     sd, gates = fingers("vdd", ["exp_drain", "vc", "vc", "exp_drain"], {"exp_drain": "exp_drain", "vc": "exp_drain"})
-    items = [Fingers(pfet, 20, 2, sd, gates, dummy="vdd")]
+    items = [Mos(pfet, 20, 2, sd, gates, dummy="vdd")]
     d = dummy(pfet, 2, 2, "vdd")
     for side in ("in", "sum"):
         m, o = f"amp_{side}_mirror", f"amp_{side}_out"
-        items += [d, Fingers(pfet, 2, 2, [m, "vdd", o], [m, m]), d]
+        items += [d, Mos(pfet, 2, 2, [m, "vdd", o], [m, m]), d]
     floor.part("right", items, [], ["exp_drain", "vc", "amp_in_mirror", "amp_in_out", "amp_sum_mirror", "amp_sum_out"],
                well="n")
     ig, rp = "intercept_gate", "rep_pgate"
     d2, d4, d8 = dummy(pfl, 4, 2, "vdd"), dummy(pfet, 4, 2, "vdd"), dummy(pfet, 8, 2, "vdd")
     d44 = dummy(pfet, 4, 4, "vdd")
-    floor.part("right", [d2, Fingers(pfl, 4, 2, ["buf_mirror", "vdd", "level_hold"], ["buf_mirror"] * 2), d2,
-                         d8, Fingers(pfet, 8, 2, [ig, "vdd", "exp_tap", "vdd", ig], [ig] * 4), d8,
-                         d4, Fingers(pfet, 4, 2, [rp, "vdd", "rep_gate", "vdd", rp], [rp] * 4), d4,
-                         d44, Fingers(pfet, 4, 4, ["scale_drain", "vdd", "ref_drain"], ["scale_drain"] * 2), d44], [],
+    floor.part("right", [d2, Mos(pfl, 4, 2, ["buf_mirror", "vdd", "level_hold"], ["buf_mirror"] * 2), d2,
+                         d8, Mos(pfet, 8, 2, [ig, "vdd", "exp_tap", "vdd", ig], [ig] * 4), d8,
+                         d4, Mos(pfet, 4, 2, [rp, "vdd", "rep_gate", "vdd", rp], [rp] * 4), d4,
+                         d44, Mos(pfet, 4, 4, ["scale_drain", "vdd", "ref_drain"], ["scale_drain"] * 2), d44], [],
                ["buf_mirror", "level_hold", ig, "exp_tap", rp, "rep_gate", "scale_drain", "ref_drain"], well="n")
 
     # ---- above the long units ----
@@ -391,11 +192,11 @@ def expgen():
     for side in ("in", "sum"):
         t, m, o = f"amp_{side}_tail", f"amp_{side}_mirror", f"amp_{side}_out"
         sd = [t, m, t, o, t, o, t, m, t]
-        amps += [dummy(lvt, 10, 1, "vss"), Fingers(lvt, 10, 1, sd, shared(sd, t, {m: "pivot", o: f"vground_{side}"})),
+        amps += [dummy(lvt, 10, 1, "vss"), Mos(lvt, 10, 1, sd, shared(sd, t, {m: "pivot", o: f"vground_{side}"})),
                  dummy(lvt, 10, 1, "vss")]
-    follow_in = Fingers(lvt, 16, 1, ["gain_in", "vground_in"], ["amp_in_gate"])
-    follow_sum = Fingers(lvt, 8, 1, ["gain_sum", "vground_sum"], ["amp_sum_gate"])
-    tails = Fingers(nfet, 0.42, 2, ["amp_in_tail", "vss", "amp_sum_tail"], ["nb", "nb"])
+    follow_in = Mos(lvt, 16, 1, ["gain_in", "vground_in"], ["amp_in_gate"])
+    follow_sum = Mos(lvt, 8, 1, ["gain_sum", "vground_sum"], ["amp_sum_gate"])
+    tails = Mos(nfet, 0.42, 2, ["amp_in_tail", "vss", "amp_sum_tail"], ["nb", "nb"])
     floor.part("either", [*amps, follow_in, follow_sum, tails],
                          ["amp_in_tail", "amp_in_mirror", "amp_sum_tail", "amp_sum_mirror", "gain_in", "gain_sum",
                           "amp_in_out", "amp_sum_out", "vss"],
@@ -409,12 +210,12 @@ def expgen():
     gate = {"exp_c_drain": "exp_gate", "exp_r_drain": "exp_gate", "ref_drain": "ref_gate"}
     order = ["exp_c_drain", "exp_r_drain", "ref_drain", "ref_drain", "exp_r_drain", "exp_c_drain"]
     sd, gates = fingers("exp_source", order + order[::-1], gate)
-    cascodes = [Fingers(nfet, 20, 1, ["exp_drain", "exp_c_drain"], ["level_low"]),
-                Fingers(nfet, 20, 1, ["exp_r_drain", "vr", "exp_r_drain"], ["level_low"] * 2),
-                Fingers(nfet, 20, 1, ["exp_c_drain", "exp_drain"], ["level_low"])]
-    sink = Fingers(nfet, 5, 1, ["vss", "exp_source", "vss"], ["sink_gate"] * 2, dummy="vss")
+    cascodes = [Mos(nfet, 20, 1, ["exp_drain", "exp_c_drain"], ["level_low"]),
+                Mos(nfet, 20, 1, ["exp_r_drain", "vr", "exp_r_drain"], ["level_low"] * 2),
+                Mos(nfet, 20, 1, ["exp_c_drain", "exp_drain"], ["level_low"])]
+    sink = Mos(nfet, 5, 1, ["vss", "exp_source", "vss"], ["sink_gate"] * 2, dummy="vss")
     d = dummy(nfet, 20, 1, "vss")
-    floor.part("either", [d, Fingers(nfet, 20, 1, sd, gates), d, d, *cascodes, d, sink],
+    floor.part("either", [d, Mos(nfet, 20, 1, sd, gates), d, d, *cascodes, d, sink],
                      ["exp_source", "exp_c_drain", "exp_r_drain", "exp_drain", "vr", "ref_drain", "vss"],
                      ["exp_gate", "ref_gate", "level_low", "sink_gate"], gap=0.5)
 
@@ -431,7 +232,7 @@ def expgen():
     e, r = scale("exp", "exp_gate", "exp_tap", 18), scale("ref", "ref_gate", "ref_tap", 18)
     dpo, dnd = ("po", 0.69, 8.42, "vss", "vss"), ("nd", 1.0, 44.2, "vss", "vss")
     row = [dpo, *mix(e[:2], r[:2]), dnd, *mix(e[2:12], r[2:12]), dnd, *mix(e[12:], r[12:]), dpo]
-    common = Fingers(nfet, 8, 1, ["vss", "scale_common", "vss", "scale_common", "vss"], ["scale_common"] * 4, dummy="vss")
+    common = Mos(nfet, 8, 1, ["vss", "scale_common", "vss", "scale_common", "vss"], ["scale_common"] * 4, dummy="vss")
     scaling = Chain(row, ["exp_gate", "ref_gate", "exp_tap", "ref_tap", "scale_common", "vss"])
     above, below = scaling.tracks()
     floor.part("either", [scaling, common], above, below)
@@ -444,20 +245,20 @@ def expgen():
     for pattern in ("icssci", "csiisc", "siccis"):
         sd, _ = fingers("gain_top", [drain[g] for g in pattern], {"gain_in": None, "gain_sum": None})
         gates = [gate[g] for g in pattern for _ in (0, 1)]
-        floor.part("either", [Fingers(pfl, 22.5, 4.5, sd, gates, dummy="gain_top")], ["gain_in", "gain_sum"],
+        floor.part("either", [Mos(pfl, 22.5, 4.5, sd, gates, dummy="gain_top")], ["gain_in", "gain_sum"],
                    ["gain_in", "gain_sum"], well="n", body="gain_top")
     # ref and exp of the tail pair alternate on one diffusion, drains at both ends (centroids 4.4 and 4.6 on a
     # row of ten fingers), in the gain_tail well; dummies on their own diffusion
     sd = ["ref_gate", "gain_tail", "exp_gate", "gain_tail"] * 2 + ["ref_gate", "gain_tail", "exp_gate"]
     d = dummy(pfl, 22.5, 4.5, "gain_tail")
-    floor.part("either", [d, Fingers(pfl, 22.5, 4.5, sd, shared(sd, "gain_tail", {"ref_gate": "gain_in", "exp_gate": "gain_sum"})), d],
+    floor.part("either", [d, Mos(pfl, 22.5, 4.5, sd, shared(sd, "gain_tail", {"ref_gate": "gain_in", "exp_gate": "gain_sum"})), d],
                ["ref_gate", "exp_gate"], ["gain_in", "gain_sum"], well="n", body="gain_tail")
 
     # REPLICA AND WID
     # the diode at the quads' density and its copy over R_0 side by side, a dummy at both ends
     d = dummy(lvt, 19.6, 20, "vss")
-    floor.part("either", [d, Fingers(lvt, 19.6, 20, ["vss", "rep_gate"], ["rep_gate"]),
-                          Fingers(lvt, 19.6, 20, ["scale_drain", "wid_source"], ["rep_gate"]), d], [],
+    floor.part("either", [d, Mos(lvt, 19.6, 20, ["vss", "rep_gate"], ["rep_gate"]),
+                          Mos(lvt, 19.6, 20, ["scale_drain", "wid_source"], ["rep_gate"]), d], [],
                ["rep_gate", "scale_drain", "wid_source"])
 
     # TAIL MIRROR
@@ -465,17 +266,17 @@ def expgen():
     gate = {"tail_gate": "tail_gate", "gain_tail": "tail_gate"}
     for order in (["tail_gate", "gain_tail", "gain_tail", "tail_gate"], ["gain_tail", "tail_gate", "tail_gate", "gain_tail"]):
         sd, gates = fingers("vdd", order, gate)
-        floor.part("either", [Fingers(pfet, 16, 8, sd, gates, dummy="vdd")], [], ["tail_gate", "gain_tail"], well="n")
+        floor.part("either", [Mos(pfet, 16, 8, sd, gates, dummy="vdd")], [], ["tail_gate", "gain_tail"], well="n")
 
     # LOCAL PTAT DIODE AND TAIL SINK
     # side by side, a dummy at both ends: their mismatch sets the gain cell's tail
     d = dummy(nfet, 8, 16, "vss")
-    floor.part("either", [d, Fingers(nfet, 8, 16, ["nptat", "vss", "tail_casc"], ["nptat", "nptat"]), d], [],
+    floor.part("either", [d, Mos(nfet, 8, 16, ["nptat", "vss", "tail_casc"], ["nptat", "nptat"]), d], [],
                ["nptat", "tail_casc"])
 
     # PB UNITS
     # the local PTAT source and the two counter units
-    floor.part("either", [Fingers(pfet, 24, 12, ["nptat", "vdd", "ref_tap", "vdd"], ["pb"] * 3)], [], ["nptat", "ref_tap", "pb"],
+    floor.part("either", [Mos(pfet, 24, 12, ["nptat", "vdd", "ref_tap", "vdd"], ["pb"] * 3)], [], ["nptat", "ref_tap", "pb"],
                well="n")
 
     # SLOPE TRIM MIRROR
@@ -485,9 +286,9 @@ def expgen():
     i, o = "slope_gate", "gain_tail"
     for order in ([i, o, i], [i, o, i], [i, i, i]):
         sd, gates = fingers("vdd", order, gate)
-        floor.part("either", [Fingers(pfet, 4, 8, sd, gates, dummy="vdd")], [], list(dict.fromkeys([i, *order])), well="n")
+        floor.part("either", [Mos(pfet, 4, 8, sd, gates, dummy="vdd")], [], list(dict.fromkeys([i, *order])), well="n")
     sd, gates = fingers("vdd", [i, i, i], gate)
-    floor.part("either", [dummy(pfet, 4, 8, "vdd"), Fingers(pfet, 4, 8, [o] + sd + ["vdd"], [i] + gates + ["vdd"])],
+    floor.part("either", [dummy(pfet, 4, 8, "vdd"), Mos(pfet, 4, 8, [o] + sd + ["vdd"], [i] + gates + ["vdd"])],
                [], [i, o], well="n")
 
     # every net with a track takes a trunk where it needs one: the ports first
@@ -500,7 +301,7 @@ def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
     out.mkdir(parents=True, exist_ok=True)
     block, floor = expgen()
-    trunks(block, floor.caps)
+    block.trunks(floor.caps)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(block.cell)
     library.write_gds(out / "expgen.gds")

@@ -11,7 +11,7 @@ from collections import defaultdict
 
 import gdstk
 
-from draw import LAYER, RING, TEXT, Block, Mos, box, snap, via1
+from draw import RING, TEXT, Block, Mos, box, snap, via1
 
 GAP = 0.5  # diffusion to diffusion in a row: the same STI beside every unit's drain
 BITS = ["d_int4", "d_int3", "d_int2", "d_int1", "d_int0", "d_slp3", "d_slp2", "d_slp1", "d_slp0"]
@@ -39,36 +39,6 @@ def bit(group):
 def output(unit):
     """A slope unit steers into itrim_s, an intercept unit into itrim_i."""
     return "itrim_s" if unit.startswith("d_slp") else "itrim_i"
-
-
-def drawn(item, cell, x, y, implants):
-    """Draw a finger row. Under an L 8 gate Mos spreads the contact row 0.015 beyond the gate's met1 at each
-    end (m1.4 wants 0.03 of met1 round an mcon), and a wider met1 would come within 0.14 of the source strip's
-    met1 beside it: the two end contacts are dropped, twenty stay."""
-    first = len(cell.polygons)
-    terminals = item.draw(cell, x, y, implants)
-    gates = [t.box for t in terminals if t.kind == "gate"]
-    loose = []
-    for polygon in cell.polygons[first:]:
-        if (polygon.layer, polygon.datatype) != LAYER["mcon"]:
-            continue
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        for g0, g1, g2, g3 in gates:
-            inside = g1 <= y0 and y1 <= g3 and x1 > g0 and x0 < g2
-            if inside and (x0 < g0 + 0.03 - 1e-6 or x1 > g2 - 0.03 + 1e-6):
-                loose.append(polygon)
-    cell.remove(*loose)
-    return terminals
-
-
-class Pruned:
-    """A finger row for Block.part, drawn through drawn()."""
-
-    def __init__(self, item):
-        self.item, self.width, self.height, self.space = item, item.width, item.height, item.space
-
-    def draw(self, cell, x, y, implants):
-        return drawn(self.item, cell, x, y, implants)
 
 
 # SWITCHES
@@ -125,7 +95,7 @@ class Row:
         terminals, cursor = [], x
         for item, width, align in self.pieces:
             if item:
-                terminals += drawn(item, cell, cursor + (width - item.width if align == "right" else 0), y, implants)
+                terminals += item.draw(cell, cursor + (width - item.width if align == "right" else 0), y, implants)
             cursor += width + GAP
         local = defaultdict(list)
         for terminal in terminals:
@@ -201,7 +171,7 @@ def trimdac():
     block.tracks.update(kept)
     # 1.3 apart: the n-well reaches 0.18 beyond its ring, well clear of the nfet ring's tap (difftap.11: 0.13)
     x = sink[2] + 1.3
-    source = block.part([Pruned(dummy), Pruned(pair), Pruned(dummy)] + pfets, [],
+    source = block.part([dummy, pair, dummy] + pfets, [],
                         ["ref_gate", "unit_gate"] + BITS + BARS, x, y, well="n", gap=GAP, toward="right")
     assert source[2] <= array_right, "reference rings wider than the array"
     for net in ["ref_gate"] + BITS + BARS:
