@@ -120,3 +120,27 @@ def test_drawn_blocks_reads_the_cells_with_a_layout(tmp_path):
         datasheet.drawn_blocks(config)
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.drawn_blocks(tmp_path / "none.toml")
+
+
+def write_gds(path, cells):
+    import gdstk
+    library = gdstk.Library()
+    for name, (width, height) in cells.items():
+        cell = library.new_cell(name)
+        cell.add(gdstk.rectangle((1, 2), (1 + width, 2 + height)))
+    library.write_gds(str(path))
+
+
+def test_cell_areas_reads_each_drawn_block(tmp_path):
+    write_gds(tmp_path / "core.gds", {"core": (200, 150), "cmfb": (80, 100)})
+    write_gds(tmp_path / "expgen.gds", {"expgen": (210, 370)})
+    write_gds(tmp_path / "trimdac.gds", {"trimdac": (120, 85)})
+    areas = datasheet.cell_areas(tmp_path)
+    assert areas["core"] == pytest.approx((200, 150)) and areas["cmfb"] == pytest.approx((80, 100))
+    assert areas["expgen"] == pytest.approx((210, 370)) and areas["trimdac"] == pytest.approx((120, 85))
+    write_gds(tmp_path / "trimdac.gds", {"other": (120, 85)})
+    with pytest.raises(DatasheetError, match="no cell trimdac"):
+        datasheet.cell_areas(tmp_path)
+    (tmp_path / "expgen.gds").unlink()
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.cell_areas(tmp_path)

@@ -293,16 +293,20 @@ def span(values, digits=3):
     return f"{low:.{digits}g}" if math.isclose(low, high) else f"{low:.{digits}g} to {high:.{digits}g}"
 
 
-def cell_areas(gds):
+DRAWN = {"core": "core", "cmfb": "core", "expgen": "expgen", "trimdac": "trimdac"}  # cell: its script and GDS
+
+
+def cell_areas(folder):
+    """Each drawn cell's bounding box from its GDS in folder (layout/SCRIPT.py writes SCRIPT.gds)."""
     import gdstk
-    library = gdstk.read_gds(str(need(gds)))
     areas = {}
-    for cell in library.cells:
-        if cell.name in ("core", "cmfb"):
-            (x0, y0), (x1, y1) = cell.bounding_box()
-            areas[cell.name] = (x1 - x0, y1 - y0)
-    if set(areas) != {"core", "cmfb"}:
-        raise DatasheetError(f"{gds}: cells core and cmfb not both found")
+    for name, script in DRAWN.items():
+        library = gdstk.read_gds(str(need(Path(folder) / f"{script}.gds")))
+        cells = [cell for cell in library.cells if cell.name == name]
+        if len(cells) != 1:
+            raise DatasheetError(f"{folder}/{script}.gds: no cell {name}")
+        (x0, y0), (x1, y1) = cells[0].bounding_box()
+        areas[name] = (x1 - x0, y1 - y0)
     return areas
 
 
@@ -355,7 +359,7 @@ def other_figures(run, gds):
         {c: figure_of(p, "table_err_db") for c, p in model.items()}, "dB", "model bench")
     areas = cell_areas(gds)
     for name, (width, height) in areas.items():
-        lines.append(f"| {name} area | {width * height:.0f} um2 ({width:.1f} x {height:.1f} um) | drawn | layout/core.py |")
+        lines.append(f"| {name} area | {width * height:.0f} um2 ({width:.1f} x {height:.1f} um) | drawn | layout/{DRAWN[name]}.py |")
     return "\n".join(lines)
 
 
@@ -427,7 +431,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/emevga")
     parser.add_argument("--records", default="build/records")
     parser.add_argument("--doc", default="doc")
-    parser.add_argument("--gds", default="build/layout/core.gds")
+    parser.add_argument("--gds", default="build/layout", help="the folder of the drawn blocks' GDS")
     parser.add_argument("--readme", default="README.md", help="the README, whose results table is the datasheet's")
     parser.add_argument("--cards", default="model", help="folder for the model's cards, one a corner")
     args = parser.parse_args(argv)

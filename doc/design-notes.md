@@ -537,6 +537,86 @@ Design failures:
   diffusion, and Magic found 36 LU.2 errors (n-diffusion over 15 um from a p-tap) in the middle of every quad
   source/drain strip. The dummies' gate and outer side now run in met1 onto the ring, and the extra tracks are gone.
 
+## Layout of expgen and trimdac
+
+Every block script (layout/core.py, expgen.py, trimdac.py) imports one module of drawing primitives,
+layout/draw.py: finger rows, resistor rows and series chains of res_high_po and n-diffusion units, MIM capacitors,
+guard rings, met2 tracks and met3 trunks. Trunk columns are shared by nets whose spans do not overlap, and a net with
+tracks on both sides of a block is bridged in met4 at one of its own tracks' heights, clear of the capacitors. With
+the shared columns the core is 34981 um2 and the cmfb 8350 um2 (36315 and 8659 before).
+
+expgen (79763 um2, 217 x 368 um) stands in two columns of rows in guard rings. Its matching:
+
+- The exponential pair and its reference side (xexp_c, xexp_r, xref, eight W 20 L 1 fingers each) are one strip on
+  the common source, two fingers to a drain in the order c r ref ref r c c r ref ref r c, so every device's centroid
+  is the strip's centre and each exponential side takes one edge. Dummies sit on their own diffusion at both ends
+  because the strip ends on exp_source.
+- The scaling chains are one row: exp and ref units alternate through the res_high_po, n-diffusion and res_high_po
+  runs, with a dummy at both ends of the row and of the n-diffusion run. Their ratio sets the slope, and the two
+  kinds' ratio sets its temperature curve. Each chain's inner nodes are strapped in met2 lanes beyond the unit heads,
+  so only the gates, the taps and scale_common take tracks.
+- The steering resistor's halves stand side by side between dummies, level_hold at their common head.
+- The long units are two rows in one ring. The control, input and sum units (12, 9 and 18) are interleaved
+  symmetrically about the row's centre, and the pivot and level dividers alternate unit by unit. R_0 and gain_top
+  close the second row, and a dummy ends each row.
+- Mirrors are interleaved or drain-sharing pairs mirrored about their centre with a dummy at each end. This covers
+  the exponential mirror, the holding amplifiers' and buffer's pairs and loads, the intercept, replica and scale
+  mirrors, the tail and slope-trim mirrors, and the gain cell's input, copy and sum fingers. The gain cell's three
+  rows are rotated so each group has its centroid on the array's centre, and they sit in one n-well on gain_top.
+  The gain cell's ref and exp fingers share a second n-well on gain_tail.
+- Left imperfect: the gain_tail pair has five fingers a side, so its centroids fall at 4.4 and 4.6 fingers on a
+  row of ten. The slope mirror's fifth output finger sits at a row end, the nptat diode and tail sink are a
+  two-finger row with separate dummies, and the nb finger row is not symmetric.
+- The three 1 pF MIM capacitors sit over the long units' bodies, their bottom plates on vss.
+
+trimdac (10436 um2, 122 x 85 um) puts its 46 word units and 10 reference diodes (W 1 L 8) in one array of seven
+rows of eight, with a vss dummy at each row's end. Positions that are point-symmetric about the array's centre
+belong to one group, so every group's centroid is on the centre. The exceptions are the two 1-unit bits, which
+share the pair nearest it (6.2 um off). The groups are interleaved over the rows. Each unit's two switches sit in a
+slot beside its drain in the same row and reach it in met2 over a micron. Separate switch rings would have needed
+a met2 track per unit across every row, about 14000 um2 in all. The reference pair (xref_diode, xref_source) is
+drawn A B B A as two W 8 fingers each, with dummies on their own diffusion.
+
+What extraction added (capacitance only, `signoff run signoff/expgen.toml`, the extracted netlist's wiring
+capacitors summed per net):
+
+| net | fF | largest couplings (fF) |
+|---|---|---|
+| vc | 45.3 | exp_drain 10.7, vr 8.8, vdd 6.5 |
+| vr | 59.3 | wid_source 12.1, ref_drain 11.8, vc 8.8 |
+| exp_source | 69.6 | exp_gate 17.8, exp_c_drain 14.3, exp_r_drain 9.6 |
+| exp_tap | 98.3 | vss 38.5, vdd 10.9, ref_tap 9.3 |
+| ref_tap | 48.2 | exp_tap 9.3, scale_common 8.8, vdd 8.7 |
+| exp_gate | 155.7 | ref_gate 53.0, exp_source 17.8, vss 17.6 |
+| ref_gate | 140.2 | exp_gate 53.0, level_low 19.4, vss 16.6 |
+| gain_in / gain_sum | 260.6 / 264.9 | gain_top 108 / 112, each other 91.7 |
+
+expgen's wiring is 5075 fF in all, and trimdac's 1831 fF. exp_tap carries twice ref_tap's capacitance because its
+wire crosses the block and is bridged in met4. Against the quads' gates on vc and vr (about 40 pF each) the wiring
+is a tenth of a percent. The law does not move at DC. The expgen block bench at tt reads 51.056 dB/V on the
+schematic and 51.0555 dB/V extracted, with the same gains at 0.3 and 1.1 V (-47.716 and -6.444 dB). The
+function bench at tt (`signoff sim signoff/emevga.toml func --corner tt`) reads the same five gains to 0.001 dB with
+expgen and trimdac extracted (-6.4327, 4.316, 14.588, 24.542, 35.005 dB). A control step settles in 3.875 / 4.44 us,
+against 3.79 / 4.355 us with both from their schematics. The wiring on the gain cell's nodes and the pair's gates
+slows the control path.
+
+Design failures:
+
+- A gate of L 8 or L 12 had its contact row 0.015 / 0.005 um outside the gate's met1 (met1.4: 152 KLayout and 760
+  Magic errors on trimdac, 624 on expgen). Mos spread the contacts over the li, which is wider than the met1. The
+  contacts now stay 0.03 inside the met1.
+- expgen's nb finger row was drawn with 16 fingers where the schematic has 6 + 2, and LVS read W 12 / 4 against
+  6 / 2. It now has four shared drains.
+- The n-diffusion units' met1 contacts were 0.17 apart (mcon.2 wants 0.19), and then three came within 0.005 of
+  the metal's edge. There are now two contacts 0.19 apart, 0.1 inside the head.
+- The met2 straps between resistor units ended at the heads' edge, leaving the end via1 0.055 inside (met2.5). They
+  now run 0.1 past the outer heads.
+- The first expgen that passed DRC and LVS was 114061 um2. Shared trunk columns with met4 bridges inside the block
+  brought it to 91.6k, both long-unit rows in one ring with the narrow rows beside them to 82.5k, and the MIM
+  capacitors over the long units' bodies to 79.8k. The macro's budget in the architecture, 0.1 mm2, is now taken by
+  the four drawn blocks alone (0.134 mm2), before outstage and bias. This is listed in signoff/pending
+  (macro_area).
+
 ## The model judged off its fit points
 
 The Verilog-A model's law was fitted at 0.2 to 1.2 V in 0.1 V steps, so model_agree read the fit's own residual at
