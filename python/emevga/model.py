@@ -42,7 +42,7 @@ import numpy as np
 from . import measure, modelfit
 from .measure import MeasureError
 from .modelfit import AGREE_POINTS, CI_MID, CS_MID, FitError
-from .ngspice import Session, SpiceError
+from .ngspice import Session, SpiceError, reload_warm
 
 GAIN_HZ = 10e3
 SWEEP = "ac dec 20 1k 200Meg"
@@ -68,6 +68,10 @@ MACRO_DECK = """* emevga model bench: the transistor macro
 .include {netlist}
 .include {root}/ip/emevga.spice
 .include {root}/bench/macro.inc
+.include {nodeset}
+* operating points start from the nodesets, converged tightly so that the start does not show in the gains;
+* the transfers' transients run at the default tolerance
+.options reltol=1e-5
 xdut inp inn outp outn vctrl iptat vref d_int4 d_int3 d_int2 d_int1 d_int0 d_slp3 d_slp2 d_slp1 d_slp0 vdd_dut 0 emevga
 """ + BENCH + ".end\n"
 
@@ -138,6 +142,7 @@ class Bench:
         leg = half_span / 2
         start, stop = RAMP_SETTLE_S, RAMP_SETTLE_S + RAMP_S
         self.session.command(f"alter @vinp[pwl] = [ 0 0.9 {start:g} {0.9 - leg:.6g} {stop:g} {0.9 + leg:.6g} ]")
+        self.session.command("option reltol=1e-3")
         try:
             self.session.analysis(f"tran {RAMP_S / 2000:g} {stop:g}")
             time = self.session.vector("time")
@@ -147,6 +152,7 @@ class Bench:
             self.session.command("destroy all")
         finally:
             self.session.command("alter @vinp[pwl] = [ 0 0.9 1 0.9 ]")
+            self.session.command("option reltol=1e-5")
         return vin, vout
 
     def control_bandwidth(self, vctrl):
@@ -291,8 +297,9 @@ def run(folder):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     root = Path.cwd()
-    deck = folder / "macro.sp"
-    deck.write_text(MACRO_DECK.format(header=header, netlist=netlist, root=root))
+    deck, nodeset = folder / "macro.sp", folder / "nodeset.spice"
+    nodeset.write_text("* no nodesets: the first operating point starts cold\n")
+    deck.write_text(MACRO_DECK.format(header=header, netlist=netlist, root=root, nodeset=nodeset))
     with (folder / "macro.log").open("w") as log_file:
         def log(line):
             print(line)
@@ -300,6 +307,11 @@ def run(folder):
 
         session = open_session(log_file)
         session.load(str(deck))
+        session.analysis("op")
+        moved, name = reload_warm(session, deck, nodeset, session.node_voltages(),
+                                  "the macro's operating point at mid codes and 0.7 V (model bench, warm start)")
+        if moved > 1e-4:
+            raise BenchError(f"the deck loaded again is not the same circuit: {name} moved {moved:.3g} V")
         macro = Bench(session).run(folder, "macro", log, transistors=True)
 
     law, fit_err = modelfit.fit_law(macro["rows"])

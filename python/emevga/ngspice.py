@@ -4,6 +4,7 @@ keep a die's mismatch across alterparam and reset."""
 import ctypes
 import ctypes.util
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -32,6 +33,8 @@ _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctype
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
+_SV_VOLTAGE = 3  # ngspice's vector type of a node voltage
+
 # ngspice reports failed analyses on stdout as well as stderr
 _FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular matrix", "no convergence", "could not find")
 
@@ -55,6 +58,8 @@ class Session:
         library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.lib = library
         self.log = []
         self.echo = echo
@@ -139,9 +144,51 @@ class Session:
             raise SpiceError(f"vector {name} is not finite")
         return values
 
+    def node_voltages(self):
+        """Every node voltage of the current plot, device-internal nodes (names with '#') left out."""
+        plot = self.plot_name()
+        names = self.lib.ngSpice_AllVecs(plot.encode())
+        voltages, index = {}, 0
+        while names and names[index]:
+            name = names[index].decode()
+            index += 1
+            info = self.lib.ngGet_Vec_Info(f"{plot}.{name}".encode())
+            if not info or info.contents.type != _SV_VOLTAGE or "#" in name or not info.contents.realdata:
+                continue
+            value = info.contents.realdata[0]
+            if not math.isfinite(value):
+                raise SpiceError(f"node {name} is not finite")
+            voltages[name] = value
+        if not voltages:
+            raise SpiceError(f"no node voltages in plot {plot or 'none'}")
+        return voltages
+
     def scalar(self, name):
         values = self.vector(name)
         value = complex(values[0]) if np.iscomplexobj(values) else float(values[0])
         if isinstance(value, float) and not math.isfinite(value):
             raise SpiceError(f"{name} is not finite")
         return value
+
+
+def write_nodesets(path, voltages, note):
+    """A deck's nodesets from an operating point's node voltages, with a comment line first."""
+    Path(path).write_text(f"* {note}\n" + "".join(f".nodeset v({name})={value:.12g}\n"
+                                                   for name, value in sorted(voltages.items())))
+
+
+def reload_warm(session, deck, nodeset, voltages, note, prepare=None):
+    """Load the deck again with the operating point as its nodesets: each operating point that follows starts
+    there instead of from ngspice's junction guesses (about a thousand Newton iterations through gmin stepping
+    on the macro). prepare() sets the conditions of the first operating point again. Returns the largest move
+    of a node between the two loads' operating points, and its name, so that a caller can show that the deck
+    loaded again is the same circuit (the header seeds any mismatch)."""
+    write_nodesets(nodeset, voltages, note)
+    session.command("remcirc")
+    session.load(str(deck))
+    if prepare:
+        prepare()
+    session.analysis("op")
+    again = session.node_voltages()
+    session.command("destroy all")
+    return max((abs(again.get(name, math.inf) - value), name) for name, value in voltages.items())

@@ -11,6 +11,7 @@ simulation or measurement or (without --report) codes out of reach, 3 when
 the trimmed law misses the limit (without --report)."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -19,7 +20,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureError
-from .ngspice import Session, SpiceError
+from .ngspice import Session, SpiceError, reload_warm
 from .trim import (LAW_LIMIT_DB, LAW_POINTS, TRIM_TEMP, TRIM_VDD, VCTRL_HIGH, VCTRL_LOW, VCTRL_OVER, CI_MID, CS_MID,
                    Tester, TrimError, lin_range, line_gains, report, verdict)
 
@@ -31,6 +32,9 @@ DECK = """* emevga trim: one die
 .include {netlist}
 .include {root}/ip/emevga.spice
 .include {root}/bench/macro.inc
+.include {nodeset}
+* every operating point starts from the nodesets, converged tightly so that the start does not show in the gains
+.options reltol=1e-5
 
 vdd vdd 0 {{vdd}}
 xdut inp inn outp outn vctrl iptat vref d_int4 d_int3 d_int2 d_int1 d_int0 d_slp3 d_slp2 d_slp1 d_slp0 vdd_dut 0 emevga
@@ -69,6 +73,13 @@ class SpiceDie:
         self.session.command(f"option temp={temp}")
         self.temp, self.vdd, self.codes = temp, vdd, codes
 
+    def operating_point(self):
+        """Node voltages of the operating point at the present conditions and vctrl."""
+        self.session.analysis("op")
+        voltages = self.session.node_voltages()
+        self.session.command("destroy all")
+        return voltages
+
     def probe(self, log):
         """Show that the circuit moved with the temperature: bias diode and supply current."""
         self.session.analysis("op")
@@ -103,6 +114,22 @@ class SpiceDie:
         return measure.bandwidth(frequency, magnitude) / 1e6
 
 
+def warm_start(session, die, deck, nodeset, log, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """The die's operating point at its present codes, temp and vdd becomes the deck's nodesets
+    (ngspice.reload_warm); the same die, loaded again, is returned at those conditions."""
+    again, codes = SpiceDie(session), die.codes
+    moved, name = reload_warm(session, deck, nodeset, die.operating_point(),
+                              f"the die's operating point at codes {codes[0]}/{codes[1]}, {temp:g} C and {vdd:g} V "
+                              "(trim bench, warm start)",
+                              prepare=lambda: again.conditions(temp, vdd, codes))
+    if moved > 1e-4:
+        raise TrimError(f"the deck loaded again is not the same die: {name} moved {moved:.3g} V")
+    log(f"warm start at {temp:g} C, {vdd:g} V: the die's operating point as nodesets; no node moved more than "
+        f"{moved:.2g} V")
+    again.probe(log)
+    return again
+
+
 def run_spice(limit, clip=False, law_only=False):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -110,8 +137,9 @@ def run_spice(limit, clip=False, law_only=False):
     temp = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD"))
     root = Path.cwd()
-    deck = folder / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=root))
+    deck, nodeset = folder / "trim.sp", folder / "nodeset.spice"
+    nodeset.write_text("* no nodesets: the first operating point starts cold\n")
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=root, nodeset=nodeset))
     log_path = folder / "trim.log"
     with log_path.open("w") as log_file:
         def log(line):
@@ -125,13 +153,17 @@ def run_spice(limit, clip=False, law_only=False):
             session.load(str(deck))
             die = SpiceDie(session)
             die.conditions(TRIM_TEMP, TRIM_VDD)
-            die.probe(log)
+            die = warm_start(session, die, deck, nodeset, log)
             tester = Tester(die, log, clip=clip)
             untrimmed = tester.gains(CI_MID, CS_MID, [VCTRL_LOW, VCTRL_HIGH, VCTRL_OVER])
             ci, cs = tester.run()
 
             die.conditions(temp, vdd, (ci, cs))
-            die.probe(log)
+            if (temp, vdd) != (TRIM_TEMP, TRIM_VDD):
+                # the held law away from 27 C and 1.8 V: nodesets from there
+                die = tester.die = warm_start(session, die, deck, nodeset, log, temp, vdd)
+            else:
+                die.probe(log)
             extra = {
                 "gain_lo_db": untrimmed[0],
                 "gain_hi_db": untrimmed[1],
