@@ -64,9 +64,19 @@ pytest:
 pending:
 	@echo "---- signoff/pending: open items ----"; cat signoff/pending
 
+# the drawn blocks' configurations run on one core each beside the macro's, which takes the rest; their logs
+# follow the macro's, each ending in its verdict
+BLOCK_CONFIGS := $(filter-out signoff/emevga.toml,$(CONFIGS))
+
 test: deps gmid layout model pytest
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run -j $(JOBS) $$config || status=1; \
+	@mkdir -p build/ci; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j 1 $$config > build/ci/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	signoff run -j $(JOBS) signoff/emevga.toml || status=1; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat build/ci/$${entry##*:}.log; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R10), a second round read the plan again (S1 to S3), and
 the first landed circuit and its revised steering were reviewed with simulation figures (R11 to R17), and the
 signed-off macro and the plan beyond the specification were reviewed again (R18 to R28; R26 to R28 are planned and
-not yet built). Each finding
+not yet built). Drawing expgen and trimdac gave L1 to L5. Each finding
 was checked against the circuit and procedure as built, with the shortest run that shows it. Figures come from
-``signoff run signoff/emevga.toml`` at the locked corners, with the core and its CMFB extracted from their layout
-and the other blocks simulated from their schematics, unless a block bench or pytest is named.
+``signoff run signoff/emevga.toml`` at the locked corners, with core, cmfb, expgen and trimdac extracted from their
+layout and bias and outstage simulated from their schematics, unless a block bench or pytest is named. Rows before
+L1 name figures of the runs that closed them, when only the core and cmfb were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +225,35 @@ and the other blocks simulated from their schematics, unless a block bench or py
      - planned: a deck of an LE preamble with a 30 dB input step; the loop broken at vctrl
      - not built; the twelve-finger gain cell (R24) adds gate capacitance on that slow node: a control step now
        settles in 3.55 / 4.18 us at tt and 4.45 / 4.92 us at ss_hot (expgen_step)
+   * - L1. Gates of L 8 and L 12 had their contact row 0.015 / 0.005 um outside the gate's met1 (met1.4; 760 Magic
+       errors on trimdac, 624 on expgen).
+     - Low
+     - The drawing primitive keeps a gate's contacts 0.03 inside its met1.
+     - DRC in core.toml, expgen.toml and trimdac.toml
+     - clean in Magic and KLayout (met)
+   * - L2. The macro's area budget (0.1 mm2) is spent by the four drawn blocks alone: core 0.035, cmfb 0.008, expgen
+       0.080 and trimdac 0.010 mm2, before outstage and bias.
+     - Medium
+     - Three recorded attempts on expgen (114061 to 79763 um2); its res_high_po units take about 0.029 mm2.
+     - areas printed by the drawn blocks' configurations
+     - open (pending, macro_area); the budget is the architecture's, not a limit of the specification
+   * - L3. The DAC outputs sit at 0.23 V, not the 0.4 V the schematic's comments gave; the word units keep 0.10 V over
+       Vdsat at tt.
+     - Low
+     - Comments corrected; the code steps are judged on the extracted DAC into its next stage's cascode and diodes.
+     - dac_steps (signoff/trimdac.toml) at the five corners; bench/crossings/trimdac.toml at the four crossings
+     - every step within 0.019 LSB of its unit (met, against 0.25)
+   * - L4. With expgen and trimdac simulated from their layout, the two circuit faults patched only the schematics
+       and were no longer caught (a schematic slip reached LVS alone).
+     - Medium
+     - Each circuit fault patches the schematic and the layout that follows it, and the layout is drawn again in the
+       fault's copy.
+     - faults check of signoff/emevga.toml (function_tt, trim_reach_slope); LVS of both patched blocks passes
+     - see the faults check of the landing run
+   * - L5. The macro's sign-off run took 36.5 minutes once expgen and trimdac were extracted (CI aims at 30).
+     - Medium
+     - The trim and model benches take the die's own operating point as nodesets and converge at reltol 1e-5:
+       the same figures (to 1e-4 dB) in about a third of the time.
+     - pytest test_ngspice; trim bench at ss_cold and model bench at tt and ss_cold against the previous run
+     - trim runs 35 to 59 s (129 to 199 s before); CI time in the landing's record
+

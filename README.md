@@ -39,28 +39,28 @@ met stands in `signoff/pending`, each row with its best figure and its recorded 
 
 | row | limit | worst | unit | where | margin | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| gain_range | at least 40 | 40.706 | dB | ss_cold | +0.706 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| law_after_trim | at most 1 | 0.9263 | dB | tt temp=27 vdd=1.8 | +0.0737 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| law_after_trim_mc | at most 1 | 0.931 | dB | tt temp=27 vdd=1.8 sample 6 | +0.069 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| law_over_pvt | at most 2.5 | 1.6974 | dB | tt temp=85 vdd=1.7 | +0.8026 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| bw_max_gain | at least 1 | 3.9132 | MHz | ff_hot | +2.913 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| p1db_max_gain | at least 400 | 1680.9 | mVpp | ss_cold | +1281 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench p1db |
-| cmfb_pm | at least 55 | 81.857 | deg | ff_hot vctrl=1.1 | +26.86 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench cmfb |
-| buffer_pm | at least 45 | 55.353 | deg | ff_cold vctrl=0.3 | +10.35 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench buffer |
-| power_tt | at most 1.5 | 0.70896 | mW | tt vctrl=1.1 | +0.791 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench power |
-| noise_in | at most 40 | 19.952 | uVrms | ss_hot | +20.05 | met on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench noise |
-| db_linear_range | at least 50 | 33.75 | dB | ss_hot | -16.25 | missed on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| offset_in | no limit | 0.99579 | mV | tt, sigma of 30 samples |  | measured on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench offset |
-| function_tt | at most 1 | 0.22259 | dB | tt | +0.7774 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench func |
-| function_corners | at least 0.85, at most 0.95 | 0.90489 | V | ss_cold | +0.04511 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench func |
-| startup | at most 20 | 8.63 | us | ss_cold vctrl=1.1 | +11.37 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench startup |
-| model_agree | at most 0.5 | 0.36923 | dB | ss_hot | +0.1308 | met on the schematic | model against transistors | signoff run signoff/emevga.toml, bench model |
-| trim_reach_slope | at least 44.6, at most 58.1 | 53.234 | dB/V | ff_cold | +4.866 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
-| trim_reach_intercept | at least -7, at most 7.5 | -3.5066 | dB | ff_cold | +3.493 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
+| gain_range | at least 40 | 40.708 | dB | ss_cold | +0.708 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| law_after_trim | at most 1 | 0.9253 | dB | tt temp=27 vdd=1.8 | +0.0747 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| law_after_trim_mc | at most 1 | 0.9173 | dB | tt temp=27 vdd=1.8 sample 7 | +0.0827 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| law_over_pvt | at most 2.5 | 1.7009 | dB | tt temp=85 vdd=1.7 | +0.7991 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| bw_max_gain | at least 1 | 3.9737 | MHz | ff_hot | +2.974 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| p1db_max_gain | at least 400 | 1680.9 | mVpp | ss_cold | +1281 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench p1db |
+| cmfb_pm | at least 55 | 82.098 | deg | ff_hot vctrl=1.1 | +27.1 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench cmfb |
+| buffer_pm | at least 45 | 59.427 | deg | ff_cold vctrl=0.3 | +14.43 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench buffer |
+| power_tt | at most 1.5 | 0.70897 | mW | tt vctrl=1.1 | +0.791 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench power |
+| noise_in | at most 40 | 19.948 | uVrms | ss_hot | +20.05 | met on the schematic (stretch) | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench noise |
+| db_linear_range | at least 50 | 33.75 | dB | ss_hot | -16.25 | missed on the schematic (stretch) | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| offset_in | no limit | 0.81638 | mV | tt, sigma of 30 samples |  | measured on the schematic (stretch) | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench offset |
+| function_tt | at most 1 | 0.22261 | dB | tt | +0.7774 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench func |
+| function_corners | at least 0.85, at most 0.95 | 0.90489 | V | ss_cold | +0.04511 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench func |
+| startup | at most 20 | 8.96 | us | ss_cold vctrl=1.1 | +11.04 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench startup |
+| model_agree | at most 0.5 | 0.36955 | dB | ss_hot | +0.1305 | met on the schematic | model against transistors | signoff run signoff/emevga.toml, bench model |
+| trim_reach_slope | at least 44.6, at most 58.1 | 53.235 | dB/V | ff_cold | +4.865 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
+| trim_reach_intercept | at least -7, at most 7.5 | -3.5055 | dB | ff_cold | +3.494 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
 | model_fit_inside | at most 0 | 0 | parameters | tt | +0 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
-| startup_gain | at most 20 | 12.64 | us | ss_cold vctrl=1.1 | +7.36 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench startup |
-| held_codes_range | at least 40 | 40.364 | dB | tt temp=-20 vdd=1.7 sample 15 | +0.364 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench held |
-| held_codes_law | at most 2.5 | 1.4936 | dB | tt temp=-20 vdd=1.7 sample 6 | +1.006 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench held |
+| startup_gain | at most 20 | 13.11 | us | ss_cold vctrl=1.1 | +6.89 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench startup |
+| held_codes_range | at least 40 | 40.515 | dB | tt temp=-20 vdd=1.7 sample 1 | +0.515 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench held |
+| held_codes_law | at most 2.5 | 1.4023 | dB | tt temp=-20 vdd=1.7 sample 12 | +1.098 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench held |
 <!-- results: end -->
 
 Each drawn block has a configuration of its own, which runs DRC in Magic and KLayout, LVS, extraction, one row on

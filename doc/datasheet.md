@@ -95,28 +95,28 @@ reach, on the untrimmed law that the fitted model reads).
 
 | row | limit | worst | unit | where | margin | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| gain_range | at least 40 | 40.706 | dB | ss_cold | +0.706 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| law_after_trim | at most 1 | 0.9263 | dB | tt temp=27 vdd=1.8 | +0.0737 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| law_after_trim_mc | at most 1 | 0.931 | dB | tt temp=27 vdd=1.8 sample 6 | +0.069 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| law_over_pvt | at most 2.5 | 1.6974 | dB | tt temp=85 vdd=1.7 | +0.8026 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| bw_max_gain | at least 1 | 3.9132 | MHz | ff_hot | +2.913 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| p1db_max_gain | at least 400 | 1680.9 | mVpp | ss_cold | +1281 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench p1db |
-| cmfb_pm | at least 55 | 81.857 | deg | ff_hot vctrl=1.1 | +26.86 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench cmfb |
-| buffer_pm | at least 45 | 55.353 | deg | ff_cold vctrl=0.3 | +10.35 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench buffer |
-| power_tt | at most 1.5 | 0.70896 | mW | tt vctrl=1.1 | +0.791 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench power |
-| noise_in | at most 40 | 19.952 | uVrms | ss_hot | +20.05 | met on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench noise |
-| db_linear_range | at least 50 | 33.75 | dB | ss_hot | -16.25 | missed on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench trim |
-| offset_in | no limit | 0.99579 | mV | tt, sigma of 30 samples |  | measured on the schematic (stretch) | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench offset |
-| function_tt | at most 1 | 0.22259 | dB | tt | +0.7774 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench func |
-| function_corners | at least 0.85, at most 0.95 | 0.90489 | V | ss_cold | +0.04511 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench func |
-| startup | at most 20 | 8.63 | us | ss_cold vctrl=1.1 | +11.37 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench startup |
-| model_agree | at most 0.5 | 0.36923 | dB | ss_hot | +0.1308 | met on the schematic | model against transistors | signoff run signoff/emevga.toml, bench model |
-| trim_reach_slope | at least 44.6, at most 58.1 | 53.234 | dB/V | ff_cold | +4.866 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
-| trim_reach_intercept | at least -7, at most 7.5 | -3.5066 | dB | ff_cold | +3.493 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
+| gain_range | at least 40 | 40.708 | dB | ss_cold | +0.708 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| law_after_trim | at most 1 | 0.9253 | dB | tt temp=27 vdd=1.8 | +0.0747 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| law_after_trim_mc | at most 1 | 0.9173 | dB | tt temp=27 vdd=1.8 sample 7 | +0.0827 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| law_over_pvt | at most 2.5 | 1.7009 | dB | tt temp=85 vdd=1.7 | +0.7991 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| bw_max_gain | at least 1 | 3.9737 | MHz | ff_hot | +2.974 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| p1db_max_gain | at least 400 | 1680.9 | mVpp | ss_cold | +1281 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench p1db |
+| cmfb_pm | at least 55 | 82.098 | deg | ff_hot vctrl=1.1 | +27.1 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench cmfb |
+| buffer_pm | at least 45 | 59.427 | deg | ff_cold vctrl=0.3 | +14.43 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench buffer |
+| power_tt | at most 1.5 | 0.70897 | mW | tt vctrl=1.1 | +0.791 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench power |
+| noise_in | at most 40 | 19.948 | uVrms | ss_hot | +20.05 | met on the schematic (stretch) | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench noise |
+| db_linear_range | at least 50 | 33.75 | dB | ss_hot | -16.25 | missed on the schematic (stretch) | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench trim |
+| offset_in | no limit | 0.81638 | mV | tt, sigma of 30 samples |  | measured on the schematic (stretch) | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench offset |
+| function_tt | at most 1 | 0.22261 | dB | tt | +0.7774 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench func |
+| function_corners | at least 0.85, at most 0.95 | 0.90489 | V | ss_cold | +0.04511 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench func |
+| startup | at most 20 | 8.96 | us | ss_cold vctrl=1.1 | +11.04 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench startup |
+| model_agree | at most 0.5 | 0.36955 | dB | ss_hot | +0.1305 | met on the schematic | model against transistors | signoff run signoff/emevga.toml, bench model |
+| trim_reach_slope | at least 44.6, at most 58.1 | 53.235 | dB/V | ff_cold | +4.865 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
+| trim_reach_intercept | at least -7, at most 7.5 | -3.5055 | dB | ff_cold | +3.494 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
 | model_fit_inside | at most 0 | 0 | parameters | tt | +0 | met on the schematic | model fitted to the transistors | signoff run signoff/emevga.toml, bench model |
-| startup_gain | at most 20 | 12.64 | us | ss_cold vctrl=1.1 | +7.36 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench startup |
-| held_codes_range | at least 40 | 40.364 | dB | tt temp=-20 vdd=1.7 sample 15 | +0.364 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench held |
-| held_codes_law | at most 2.5 | 1.4936 | dB | tt temp=-20 vdd=1.7 sample 6 | +1.006 | met on the schematic | transistors: core and cmfb extracted, other blocks schematic | signoff run signoff/emevga.toml, bench held |
+| startup_gain | at most 20 | 13.11 | us | ss_cold vctrl=1.1 | +6.89 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench startup |
+| held_codes_range | at least 40 | 40.515 | dB | tt temp=-20 vdd=1.7 sample 1 | +0.515 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench held |
+| held_codes_law | at most 2.5 | 1.4023 | dB | tt temp=-20 vdd=1.7 sample 12 | +1.098 | met on the schematic | transistors: core, cmfb, expgen and trimdac extracted, bias and outstage schematic | signoff run signoff/emevga.toml, bench held |
 <!-- results: end -->
 
 ## Law before and after trim
@@ -148,21 +148,23 @@ sign-off run.
 
 | figure | value | where | from |
 |---|---|---|---|
-| input 1 dB compression at Vctrl 0.3 V (-5 dB), differential | 349 to 532 mVpp | tt 456, ss_cold 389, ss_hot 469, ff_cold 349, ff_hot 532 | model bench, quasi-static transfer of the transistors (fundamental of a sine through it) |
+| input 1 dB compression at Vctrl 0.3 V (-5 dB), differential | 349 to 533 mVpp | tt 456, ss_cold 389, ss_hot 470, ff_cold 349, ff_hot 533 | model bench, quasi-static transfer of the transistors (fundamental of a sine through it) |
 | output 1 dB compression at Vctrl 1.1 V, quasi-static | 1.74e+03 to 1.95e+03 mVpp | tt 1.89e+03, ss_cold 1.74e+03, ss_hot 1.95e+03, ff_cold 1.76e+03, ff_hot 1.77e+03 | model bench, transistors (the row p1db_max_gain is the 100 kHz transient) |
-| gain settling within 0.5 dB, control 0.3 to 1.1 V | 3.13 to 4.75 us | tt 3.79, ss_cold 3.81, ss_hot 4.75, ff_cold 3.13, ff_hot 3.8 | func bench, transistors, mid codes, 1 MHz tone |
-| gain settling within 0.5 dB, control 1.1 to 0.3 V | 3.83 to 5.18 us | tt 4.36, ss_cold 4.74, ss_hot 5.18, ff_cold 3.83, ff_hot 4.12 | func bench, transistors, mid codes, 1 MHz tone |
-| -3 dB bandwidth at Vctrl 1.1 V, mid codes | 3.95 to 4.76 MHz | tt 4.34, ss_cold 4.38, ss_hot 3.95, ff_cold 4.76, ff_hot 4.1 | model bench, transistors |
+| gain settling within 0.5 dB, control 0.3 to 1.1 V | 3.26 to 4.85 us | tt 3.88, ss_cold 3.9, ss_hot 4.85, ff_cold 3.26, ff_hot 3.88 | func bench, transistors, mid codes, 1 MHz tone |
+| gain settling within 0.5 dB, control 1.1 to 0.3 V | 3.91 to 5.29 us | tt 4.44, ss_cold 4.81, ss_hot 5.29, ff_cold 3.91, ff_hot 4.25 | func bench, transistors, mid codes, 1 MHz tone |
+| -3 dB bandwidth at Vctrl 1.1 V, mid codes | 4.02 to 4.83 MHz | tt 4.42, ss_cold 4.46, ss_hot 4.02, ff_cold 4.83, ff_hot 4.16 | model bench, transistors |
 | supply current at Vctrl 0.3 V (operating point) | 303 to 477 uA | tt 379, ss_cold 303, ss_hot 426, ff_cold 344, ff_hot 477 | model bench, transistors |
 | supply current at Vctrl 1.1 V (operating point) | 314 to 498 uA | tt 394, ss_cold 314, ss_hot 442, ff_cold 359, ff_hot 498 | model bench, transistors |
 | supply current, transient average | 379 to 394 uA | tt 0.3 V 379, tt 1.1 V 394 | power bench, transistors |
 | output common mode at Vctrl 1.1 V (operating point) | 0.898 to 0.905 V | tt 0.901, ss_cold 0.905, ss_hot 0.9, ff_cold 0.902, ff_hot 0.898 | model bench, transistors |
-| output offset at Vctrl 1.1 V, before trim | 57.4 mV sigma, 107 mV largest | tt, 30 mismatch samples | offset bench, transistors |
-| input offset at Vctrl 1.1 V, before trim | 0.996 mV sigma | tt, 30 mismatch samples | offset bench, transistors |
-| gains measured by the tester per die | 12 to 25 | 30 trim runs (corners, grid points, ten dies) | trim bench, transistors |
-| model against transistors, every fitted point (0.2 to 1.4 V and the coded points) | 0.172 to 0.369 dB | tt 0.238, ss_cold 0.172, ss_hot 0.369, ff_cold 0.292, ff_hot 0.352 | model bench |
-| core area | 36315 um2 (236.8 x 153.3 um) | drawn | layout/core.py |
-| cmfb area | 8659 um2 (89.7 x 96.5 um) | drawn | layout/core.py |
+| output offset at Vctrl 1.1 V, before trim | 45.3 mV sigma, 132 mV largest | tt, 30 mismatch samples | offset bench, transistors |
+| input offset at Vctrl 1.1 V, before trim | 0.816 mV sigma | tt, 30 mismatch samples | offset bench, transistors |
+| gains measured by the tester per die | 12 to 28 | 30 trim runs (corners, grid points, ten dies) | trim bench, transistors |
+| model against transistors, every fitted point (0.2 to 1.4 V and the coded points) | 0.172 to 0.37 dB | tt 0.238, ss_cold 0.172, ss_hot 0.37, ff_cold 0.292, ff_hot 0.353 | model bench |
+| core area | 34981 um2 (232.0 x 150.8 um) | drawn | layout/core.py |
+| cmfb area | 8350 um2 (86.5 x 96.5 um) | drawn | layout/core.py |
+| expgen area | 79763 um2 (216.6 x 368.2 um) | drawn | layout/expgen.py |
+| trimdac area | 10436 um2 (122.4 x 85.3 um) | drawn | layout/trimdac.py |
 <!-- figures: end -->
 
 Noise (input-referred, 10 kHz to 1 MHz at 1.1 V, from .noise, an estimate), input offset, supply power and start-up
@@ -191,7 +193,7 @@ like its equations:
     p1, p2: two real poles f1, f2 on 10^(G/20) vd
     vo   = vsat tanh(p2 / vsat); outp, outn = vocm +- vo / 2 through rout
 
-The model bench fits it at each corner: it runs the transistor macro (extracted core and cmfb) for the gain at 10 kHz
+The model bench fits it at each corner: it runs the transistor macro (core, cmfb, expgen and trimdac extracted) for the gain at 10 kHz
 from 0.2 to 1.4 V at mid codes and at three points of other codes (ci 24 at 0.7 V; cs 12 at 0.3 and 1.1 V), the
 response at 1.1 V (f1 and f2 from the -3 dB frequency and the phase there), the quasi-static transfer at 1.1 V (vsat
 from its 1 dB compression), the operating point (vocm, idd) and the control path's -3 dB frequency from vctrl to
@@ -203,25 +205,25 @@ model_agree's figure. The fitted parameters at each corner:
 
 | parameter | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain_pivot_db | dB | 14.36 | 14.62 | 14.46 | 13.08 | 13.11 |
+| gain_pivot_db | dB | 14.36 | 14.63 | 14.46 | 13.08 | 13.11 |
 | vpivot_v | V | 0.6982 | 0.6946 | 0.7037 | 0.6929 | 0.7053 |
-| slope_db_v | dB/V | 50.25 | 48.97 | 49.52 | 52.68 | 50.99 |
-| bow_db_v2 | dB/V2 | -1.293 | -2.328 | 1.157 | -4.262 | 1.776 |
-| cubic_db_v3 | dB/V3 | 8.699 | 4.957 | 13.13 | 3.839 | 10.67 |
+| slope_db_v | dB/V | 50.25 | 48.97 | 49.53 | 52.68 | 50.99 |
+| bow_db_v2 | dB/V2 | -1.295 | -2.33 | 1.135 | -4.265 | 1.756 |
+| cubic_db_v3 | dB/V3 | 8.695 | 4.955 | 13.16 | 3.832 | 10.69 |
 | ceiling_db | dB | 41.67 | 41.46 | 42.37 | 40.2 | 40.88 |
-| knee_per_db | 1/dB | 10 | 9.905 | 10 | 10 | 10 |
-| intercept_step_db | dB | 0.4955 | 0.4735 | 0.4991 | 0.4924 | 0.5107 |
-| slope_step_pct | % | 1.873 | 1.981 | 1.802 | 1.944 | 1.736 |
-| slope_icpt_step_pct | % | -0.03427 | -0.07519 | 0.008924 | -0.08932 | -0.01183 |
-| f1_mhz | MHz | 6.741 | 6.801 | 6.139 | 7.39 | 6.369 |
-| f2_mhz | MHz | 6.741 | 6.801 | 6.139 | 7.39 | 6.369 |
+| knee_per_db | 1/dB | 10 | 9.265 | 10 | 10 | 10 |
+| intercept_step_db | dB | 0.4956 | 0.4736 | 0.4993 | 0.4925 | 0.5108 |
+| slope_step_pct | % | 1.873 | 1.981 | 1.803 | 1.944 | 1.736 |
+| slope_icpt_step_pct | % | -0.03423 | -0.07517 | 0.008414 | -0.08931 | -0.01226 |
+| f1_mhz | MHz | 6.863 | 6.936 | 6.25 | 7.506 | 6.461 |
+| f2_mhz | MHz | 6.863 | 6.936 | 6.25 | 7.506 | 6.461 |
 | vsat_mv | mV | 1484 | 1365 | 1536 | 1383 | 1392 |
-| vin_sat_mv | mV | 319.5 | 272.4 | 328.8 | 244.5 | 373.2 |
-| ip1db_lo_mvpp | mVpp | 455.6 | 388.5 | 468.8 | 348.6 | 532.1 |
-| model_ip1db_lo_mvpp | mVpp | 453.5 | 386.7 | 466.6 | 348.2 | 529.4 |
+| vin_sat_mv | mV | 319.9 | 272.8 | 329.6 | 244.9 | 373.7 |
+| ip1db_lo_mvpp | mVpp | 456.2 | 389 | 470 | 349.3 | 532.9 |
+| model_ip1db_lo_mvpp | mVpp | 454.1 | 387.2 | 467.8 | 348.9 | 530.2 |
 | vocm_v | V | 0.9015 | 0.9049 | 0.8998 | 0.9024 | 0.8978 |
-| tau_ctrl_us | us | 0.7731 | 0.8009 | 0.9408 | 0.634 | 0.7488 |
-| gain_err_db | dB | 0.2382 | 0.1723 | 0.3692 | 0.2918 | 0.3524 |
+| tau_ctrl_us | us | 0.7992 | 0.8306 | 0.9733 | 0.6585 | 0.7751 |
+| gain_err_db | dB | 0.2384 | 0.1716 | 0.3695 | 0.2923 | 0.3527 |
 <!-- model: end -->
 
 To use the model, compile model/emevga.va with OpenVAF (`make model`), include the card of the corner wanted,

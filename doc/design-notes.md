@@ -617,6 +617,30 @@ Design failures:
   the four drawn blocks alone (0.134 mm2), before outstage and bias. This is listed in signoff/pending
   (macro_area).
 
+## Simulation time and the planted circuit faults
+
+With expgen and trimdac extracted, the macro's sign-off run took 36.5 minutes on 8 cores (spec 28.3, faults 8.2),
+against about 19 before. The trim and model benches spend their time in operating points. ngspice starts each one
+from its junction guesses, and on the macro that takes about a thousand Newton iterations through dynamic gmin
+stepping. Nine AC points at tt took 9238 iterations, and extraction made each about a quarter dearer (more devices
+with the dummies, more equations). Options did not help: noopiter, itl1, gminfactor, source stepping, rshunt and KLU
+were all as slow or slower, and an operating point by transient (optran) settled on wrong points.
+
+Both benches now take the die's own operating point as the deck's nodesets and load the deck again. The header
+seeds the mismatch, so it is the same die, and the benches check that no node moved more than 0.1 mV between the two
+loads. The trim bench does this at 27 C and 1.8 V, and again at the run's own temperature and supply before the held
+law. Nodesets alone stopped Newton early, with gains up to 0.012 dB off at reltol 1e-3, so the operating points are
+converged at reltol 1e-5. The model bench's transfer transients keep the default tolerance. The nine points then take
+84 iterations and read the cold-start gains to 1e-5 dB. A trim run at ss_cold reads the same figures in 35 to 59 s
+instead of 129 to 199 s (one range differs in the fourth decimal), and the model bench's figures move by 1e-4 dB at
+most. pytest test_ngspice covers the node voltages of a divider and the reload check.
+
+A design failure: the two circuit faults were no longer caught. Each was a patch to ip/expgen.spice or
+ip/trimdac.spice, and once those blocks were simulated from their layout, a schematic slip only reached LVS, in
+another configuration. Each fault now patches the schematic and the layout that follows it, so LVS still matches
+and the macro's rows simulate the slip. The layout is drawn again in the fault's copy. The slope fault's patch keeps trimdac's track plan as
+intended, because a row that lost its itrim_s track would no longer mirror its partner row.
+
 ## The model judged off its fit points
 
 The Verilog-A model's law was fitted at 0.2 to 1.2 V in 0.1 V steps, so model_agree read the fit's own residual at
