@@ -249,11 +249,12 @@ L1 name figures of the runs that closed them, when only the core and cmfb were d
      - Each circuit fault patches the schematic and the layout that follows it, and the layout is drawn again in the
        fault's copy.
      - faults check of signoff/emevga.toml (function_tt, trim_reach_slope); LVS of both patched blocks passes
-     - see the faults check of the landing run
+     - both caught, and the model's bend (faults check, 3 of 3, signoff run of signoff/emevga.toml)
    * - L5. The macro's sign-off run took 36.5 minutes once expgen and trimdac were extracted (CI aims at 30).
      - Medium
      - The trim and model benches take the die's own operating point as nodesets and converge at reltol 1e-5:
        the same figures (to 1e-4 dB) in about a third of the time.
      - pytest test_ngspice; trim bench at ss_cold and model bench at tt and ss_cold against the previous run
-     - trim runs 35 to 59 s (129 to 199 s before); CI time in the landing's record
+     - trim runs at ss_cold 35 to 59 s (129 to 199 s before); the macro's run 24.2 minutes (spec 18.6, faults
+       5.7); the drawn blocks' configurations run beside it in make test
 

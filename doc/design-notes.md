@@ -600,6 +600,26 @@ expgen and trimdac extracted (-6.4327, 4.316, 14.588, 24.542, 35.005 dB). A cont
 against 3.79 / 4.355 us with both from their schematics. The wiring on the gain cell's nodes and the pair's gates
 slows the control path.
 
+The macro's rows with the four blocks extracted (signoff run of signoff/emevga.toml), against the previous
+revision's run (core and cmfb extracted, drawn before the shared trunk columns), worst figures:
+
+| row | before | now |
+|---|---|---|
+| gain_range (dB) | 40.706 | 40.708 |
+| law_after_trim / law_after_trim_mc (dB) | 0.926 / 0.931 | 0.925 / 0.917 |
+| law_over_pvt (dB) | 1.697 | 1.701 |
+| bw_max_gain (MHz) | 3.913 | 3.974 |
+| cmfb_pm / buffer_pm (deg) | 81.9 / 55.4 | 82.1 / 59.4 |
+| startup / startup_gain (us) | 8.63 / 12.64 | 8.96 / 13.11 |
+| held_codes_range / held_codes_law (dB) | 40.36 / 1.49 | 40.52 / 1.40 |
+| model_agree (dB) | 0.369 | 0.370 |
+
+The mismatch rows draw other dies once the device count changes (the dummies), so their figures move by more
+than the extraction does. The buffer loop's least margin, at ff_cold and 0.3 V, rose by 4 degrees; the cause was not
+looked into. On the twenty held dies the range falls 0.12 to 0.55 dB from 27 C and 1.8 V to -20 C and 1.7 V
+(codes 6 to 9). The largest, 0.549 dB, now takes all of the 0.55 dB cold allowance in the tester's floor (40.65
+dB), so a die kept just at the floor would read 40.10 dB in the cold. The twenty read 40.52 dB least.
+
 Design failures:
 
 - A gate of L 8 or L 12 had its contact row 0.015 / 0.005 um outside the gate's met1 (met1.4: 152 KLayout and 760
