@@ -146,7 +146,9 @@ L1 name figures of the runs that closed them, when only the core and cmfb were d
        passive crossings are corners of the block benches.
      - bench/blocks/outstage_ac.sp, cmfb_loop.sp, expgen_headroom.sp at ss_lowrc and ff_highrc and with
        --at vdd at ss_cold and ff_hot
-     - 14.81 to 15.30 dB; 0.44; 59.0 mV (met); the macro's rows were not run at the crossings
+     - 14.81 to 15.30 dB; 0.44; 59.0 mV (met); the macro's rows, run once at the four crossings with core, cmfb,
+       expgen and trimdac extracted (bench/crossings/, no mismatch samples), all met; model_agree 0.459 dB at
+       ff_highrc is the thinnest
    * - R18. The model was judged at the points it was fitted at, and compressed only at its output (about 3 Vpp of
        input at -5 dB where the transistors compress at 0.35 to 0.53 Vpp).
      - Medium

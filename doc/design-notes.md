@@ -710,3 +710,27 @@ to 0.510 dB), outstage_ac (14.70 to 15.23 dB), core_ac (bandwidth at the ceiling
 ff_highrc, with the macro's bandwidth row judged on the extracted core at the locked corners) and cmfb_loop (90.2 to
 100.8 deg); no block stopped working and none needed mending. The macro's rows were again run at the locked corners
 only.
+
+With core, cmfb, expgen and trimdac extracted, the macro's rows ran once at the four crossings (bench/crossings/,
+`signoff sim bench/crossings/emevga.toml` with every bench of the macro, `--samples 0`, so the mismatch rows
+law_after_trim_mc, offset_in and the held-code rows were left out). ss_cold_hv is ss, -20 C and 1.9 V, ff_hot_lv is
+ff, 85 C and 1.7 V, and ss_lowrc and ff_highrc are as above. Every binding row and every own row was met:
+
+| row | worst at the crossings | where |
+|---|---|---|
+| gain_range | 40.333 dB | ss_lowrc |
+| law_after_trim | 0.607 dB | ss_cold_hv (27 C, 1.8 V) |
+| law_over_pvt | 1.656 dB | ss_cold_hv (85 C, 1.7 V) |
+| bw_max_gain | 3.70 MHz | ff_highrc |
+| p1db_max_gain | 1666 mVpp | ss_lowrc |
+| cmfb_pm / buffer_pm | 83.5 / 58.5 deg | ff_hot_lv / ss_lowrc |
+| power_tt (run at the crossings too) | 0.870 mW | ff_highrc |
+| function_tt / function_corners | 0.398 dB / 0.896 to 0.905 V | ff_highrc / ss_lowrc |
+| startup / startup_gain | 8.56 / 12.8 us | ss_cold_hv |
+| model_agree | 0.459 dB | ff_highrc |
+| trim_reach_slope / trim_reach_intercept | 50.10 to 52.54 dB/V / -3.41 to -0.08 dB | |
+
+The stretch row db_linear_range read 43.75 to 55 dB, under 50 dB at ss_lowrc only, as at ss_hot. The thinnest margin
+is model_agree at ff_highrc (0.04 dB). The drawn blocks' own rows ran at the same crossings on their extraction
+(bench/crossings/core.toml, expgen.toml, trimdac.toml): core_cmfb_pm 80.7 deg least (ff_hot_lv), expgen_slope 49.72
+to 51.80 dB/V, and every DAC step within 0.019 LSB of its unit. No block needed mending.
