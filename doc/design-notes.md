@@ -577,6 +577,9 @@ slot beside its drain in the same row and reach it in met2 over a micron. Separa
 a met2 track per unit across every row, about 14000 um2 in all. The reference pair (xref_diode, xref_source) is
 drawn A B B A as two W 8 fingers each, with dummies on their own diffusion.
 
+Neither schematic held wire-load estimates of its own. The estimates in ip/emevga.spice on vc, vr, itrim_i and
+itrim_s stay: they stand for the wires between the blocks, which the top cell will draw.
+
 What extraction added (capacitance only, `signoff run signoff/expgen.toml`, the extracted netlist's wiring
 capacitors summed per net):
 
