@@ -144,3 +144,14 @@ def test_cell_areas_reads_each_drawn_block(tmp_path):
     (tmp_path / "expgen.gds").unlink()
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.cell_areas(tmp_path)
+
+
+def test_corner_settings_from_the_limits(tmp_path):
+    settings = datasheet.corner_settings()
+    assert settings["tt"] == "tt, 1.8 V, 27 C"
+    assert settings["ss_cold"] == "ss, 1.7 V, -20 C, high R and C"
+    assert settings["ff_hot"] == "ff, 1.9 V, 85 C, low R and C"
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(DatasheetError, match="no corner ss_cold"):
+        datasheet.corner_settings(limits)

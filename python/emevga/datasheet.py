@@ -250,6 +250,7 @@ def results_table(run):
              "| row | limit | worst | unit | where | margin | status | from | run |",
              "|---|---|---|---|---|---|---|---|---|"]
     table = need(run / "spec/table.md").read_text().splitlines()
+    transistors = transistors_source()
     seen = 0
     for line in table[2:]:
         cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
@@ -266,7 +267,7 @@ def results_table(run):
         if value is not None and "max" in spec:
             margins.append(spec["max"] - value)
         margin = f"{min(margins):+.4g}" if margins else ""
-        source = "model against transistors" if spec["figure"].startswith("model.") else transistors_source()
+        source = "model against transistors" if spec["figure"].startswith("model.") else transistors
         if spec["figure"].startswith("model.law_"):
             source = "model fitted to the transistors"
         lines.append(f"| {spec['name']} | {limit} | {worst} | {unit} | {where} | {margin} | {status} | {source} "
@@ -377,16 +378,27 @@ def model_parameters(run):
     return "\n".join(lines)
 
 
-CORNER_SETTINGS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, -20 C, high R and C",
-                   "ss_hot": "ss, 1.7 V, 85 C, high R and C", "ff_cold": "ff, 1.9 V, -20 C, low R and C",
-                   "ff_hot": "ff, 1.9 V, 85 C, low R and C"}
+def corner_settings(limits="signoff/emevga.limits.toml"):
+    """Each corner's process, supply, temperature and resistor and capacitor corner, as the locked limits set them."""
+    with need(limits).open("rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    settings = {}
+    for corner in corners:
+        text = f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+        if corner.get("res"):
+            text += f", {corner['res']} R and C" if corner.get("cap") == corner["res"] else f", {corner['res']} R"
+        settings[corner["name"]] = text
+    missing = [corner for corner in CORNERS if corner not in settings]
+    if missing:
+        raise DatasheetError(f"{limits}: no corner {', '.join(missing)}")
+    return settings
 
 
 def model_card(path, name):
     """The model bench's card (.model emevga_fit emevga, then '+ parameter=value' lines) renamed NAME;
     every value must be a finite number."""
     lines = need(path).read_text().split("\n")
-    if not lines or lines[0].split() != [".model", "emevga_fit", "emevga"]:
+    if lines[0].split() != [".model", "emevga_fit", "emevga"]:
         raise DatasheetError(f"{path}: does not start with '.model emevga_fit emevga'")
     card = [f".model {name} emevga"]
     for text in lines[1:]:
@@ -405,11 +417,12 @@ def model_card(path, name):
 def write_cards(run, out):
     """model/emevga_CORNER.spice: each corner's fitted card, for simulating the model without the sign-off."""
     out.mkdir(parents=True, exist_ok=True)
+    settings = corner_settings()
     for corner in CORNERS:
         source = run / "spec/model" / corner / "model_card.spice"
         card = model_card(source, f"emevga_{corner}")
         head = [f"* emevga: the Verilog-A model (model/emevga.va) fitted to the transistors at {corner}",
-                f"* ({CORNER_SETTINGS[corner]}), mid codes and trim steps; parameters in the datasheet, 'The Verilog-A model'",
+                f"* ({settings[corner]}), mid codes and trim steps; parameters in the datasheet, 'The Verilog-A model'",
                 f"* {STAMP}, from {source}; do not edit"]
         (out / f"emevga_{corner}.spice").write_text("\n".join(head + card) + "\n")
 
