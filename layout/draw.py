@@ -288,8 +288,9 @@ class Block:
         self.tracks = defaultdict(list)  # (side, net): [(yc, x_inner)]
         self.parts = []
 
-    def part(self, items, above, below, x, y, well="p", toward="left", gap=1.0, body=None):
+    def part(self, items, above, below, x, y, well="p", toward="left", gap=1.0, body=None, trunked=True):
         """Items side by side over a row of tracks, rings round them; returns the ring's outer box.
+        With trunked false, the row's tracks and ring take no trunk: the caller joins them itself.
 
         The ring taps the substrate (well "p", on vss) or its own n-well (well "n", on vdd, or on body: a well
         whose devices have their body at their source). Wells on different nets must be placed 1.63 apart, ring
@@ -332,14 +333,16 @@ class Block:
         for side, nets in ((above_y, above), (below_y, below)):
             for net in nets:
                 box(cell, "m2", x, side[net] - 0.15, right + RING, side[net] + 0.15)
-                self.tracks[toward, net].append((side[net], x if toward == "left" else right + RING))
+                if trunked:
+                    self.tracks[toward, net].append((side[net], x if toward == "left" else right + RING))
 
         # RING
         outer = (x, y, right + RING, ceiling + RING)
         ring(cell, outer, well, implants)
         box(cell, "m2", x, y + RING / 2 - 0.15, right + RING, y + RING / 2 + 0.15)
         cuts(cell, "via", x + 0.5, y + RING / 2 - 0.075, right + RING - 0.5, y + RING / 2 + 0.075, 0.15, 0.17)
-        self.tracks[toward, supply].append((snap(y + RING / 2), x if toward == "left" else right + RING))
+        if trunked:
+            self.tracks[toward, supply].append((snap(y + RING / 2), x if toward == "left" else right + RING))
         if well == "n":
             implants["nwell"].append(grow(outer, 0.18))
         for layer, rects in implants.items():

@@ -164,11 +164,8 @@ def trimdac():
     dummy = Mos("pfet_01v8", 8, 8, ["vdd", "vdd"], ["vdd"])
     pair = Mos("pfet_01v8", 8, 8, ["ref_gate", "vdd", "unit_gate", "vdd", "ref_gate"], ["ref_gate"] * 4)
     y = top + 1.0
-    kept = {key: list(value) for key, value in block.tracks.items()}  # the nfet ring's tracks take no trunk
-    sink = block.part(nfets, [], ["ref_gate", "nb"] + BITS + BARS, 0.0, y, gap=GAP, toward="right")
+    sink = block.part(nfets, [], ["ref_gate", "nb"] + BITS + BARS, 0.0, y, gap=GAP, toward="right", trunked=False)
     sink_y = dict(block.track_y)
-    block.tracks.clear()
-    block.tracks.update(kept)
     # 1.3 apart: the n-well reaches 0.18 beyond its ring, well clear of the nfet ring's tap (difftap.11: 0.13)
     x = sink[2] + 1.3
     source = block.part([dummy, pair, dummy] + pfets, [],
