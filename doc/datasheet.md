@@ -168,8 +168,8 @@ sign-off run.
 <!-- figures: end -->
 
 Noise (input-referred, 10 kHz to 1 MHz at 1.1 V, from .noise, an estimate), input offset, supply power and start-up
-are rows of the results table. Only the core and the CMFB are drawn; bias, expgen, trimdac and outstage have no
-layout yet, so the macro's area is not known.
+are rows of the results table. The core, the CMFB, expgen and trimdac are drawn; bias and outstage have no layout
+yet, so the macro's area is not known.
 
 ## Layout
 
