@@ -57,12 +57,16 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
 
 
 def merged(cell, layer, rects, close=0.4):
-    """Implant-like layers: rectangles joined across gaps under their spacing rule."""
+    """Implant-like layers: rectangles joined across gaps under their spacing rule.
+
+    gdstk returns a shape with a hole (a ring's implant) as one outline cut in to the hole along a zero-width
+    slit. The shrink unions its input first: shrunk as it stands, the outline would open the slit to the closing's
+    width and leave a strip of the ring's tap under no implant."""
     if not rects:
         return
     shapes = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in rects]
     grown = gdstk.offset(shapes, close / 2, join="miter", use_union=True)
-    for shape in gdstk.offset(grown, -close / 2, join="miter"):
+    for shape in gdstk.offset(grown, -close / 2, join="miter", use_union=True):
         shape.layer, shape.datatype = LAYER[layer]
         cell.add(shape)
 
