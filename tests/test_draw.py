@@ -22,8 +22,8 @@ def test_a_ring_stays_whole():
     sides = [(0, 0, 10, 1), (0, 9, 10, 10), (0, 1, 1, 9), (9, 1, 10, 9)]
     shapes = implant(sides)
     assert sum(p.area() for p in shapes) == pytest.approx(36.0, abs=1e-6)
-    for x, y in [(0.5, 0.5 + 0.1 * k) for k in range(95)] + [(9.5, 0.5 + 0.1 * k) for k in range(95)]:
-        assert any(gdstk.inside([(x, y)], [p])[0] for p in shapes), (x, y)
+    points = [(x, 0.5 + 0.1 * k) for x in (0.5, 9.5) for k in range(95)]
+    assert [point for point, inside in zip(points, gdstk.inside(points, shapes)) if not inside] == []
 
 
 def test_a_gap_under_the_closing_width_is_filled():
